@@ -4,6 +4,7 @@ Chotra bandgap amplifier loop by Tian's injection
 * stage (GATE), which chotra_bandgap joins and its body brings out as two ports.
 
 .include ip/bandgap.spice
+.include ip/core.spice
 
 Vsup vsup 0 {vdd}
 Rsup vsup vin 1
@@ -16,19 +17,18 @@ Xbg vin 0 en vref vbp xdrv xload chotra_bandgap_body
 Vprobe xload xdrv dc 0 ac 1
 Iprobe 0 xload dc 0 ac 0
 
-* RC filter stand-in and pair gates on VREF
-Rrc vref vrc 16Meg
-Crc vrc 0 30p
-Cpairs vref 0 2p
-
-* core gates on VBP
-Cgates vbp vin 8p
+* the core as the real load of VREF and VBP, its loop closed at VREF as in regulation
+Vncen ncen_src 0 {vdd}
+Rncen ncen_src ncen 1k
+Xcore vin 0 vbp ncen vref vref core_gate core_out chotra_core
+Cgate core_gate 0 1p
+Ccore core_out 0 200p
 
 .control
 op
 echo "vref_v = $&v(vref)"
 echo "vbp_v = $&v(vbp)"
-echo "vrc_v = $&v(vrc)"
+echo "vrc_v = $&v(xcore.vrc)"
 
 set wr_singlescale
 set wr_vecnames

@@ -9,13 +9,11 @@ Ren vin en 1k
 
 Xbg vin 0 en vref vbp chotra_bandgap
 
-* RC filter stand-in and pair gates on VREF
-Rrc vref vrc 16Meg
-Crc vrc 0 30p
-Cpairs vref 0 2p
-
-* core gates on VBP
-Cgates vbp vin 8p
+* the core as the real load of VREF and VBP, its loop closed at VREF as in regulation
+Rncen vin ncen 1k
+Xcore vin 0 vbp ncen vref vref core_gate core_out chotra_core
+Cgate core_gate 0 1p
+Ccore core_out 0 200p
 
 * carry parameters into the control block
 Vtramp tramp_node 0 {tramp}
@@ -37,7 +35,7 @@ end
 op
 echo "vref_v = $&v(vref)"
 echo "vbp_v = $&v(vbp)"
-echo "vrc_v = $&v(vrc)"
+echo "vrc_v = $&v(xcore.vrc)"
 set vref_op = $&v(vref)
 let tstop = v(tramp_node) + 100u
 set tstop = $&tstop
@@ -47,6 +45,8 @@ let ramp = v(tramp_node)
 alter @vsup[pwl] = [ 0 0 $&ramp $&supply_dc ]
 tran 20n $tstop 0 100n
 let vref_final = v(vref)*0 + $vref_op
+meas tran vref_peak max v(vref)
+echo "vref_peak_v = $&vref_peak"
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -27,6 +27,8 @@ let vout_final = v(vout)*0 + $vout_op
 let last = length(v(vout)) - 1
 let vout_end = v(vout)[last]
 echo "vout_v = $&vout_end"
+meas tran vout_peak max v(vout)
+echo "vout_peak_v = $&vout_peak"
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

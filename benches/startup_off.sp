@@ -24,6 +24,8 @@ let supply_dc = v(vsup)
 alter @vsup[pwl] = [ 0 0 10u $&supply_dc ]
 tran 0.1u 300u 0 1u
 let vout_final = v(vout)*0 + $vout_op
+meas tran vout_peak max v(vout)
+echo "vout_peak_v = $&vout_peak"
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

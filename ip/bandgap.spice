@@ -112,11 +112,24 @@ XMk4 KICK KP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XMk5 C2 C2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk6 KICK C2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* KICK clamp, a replica of the second stage behind one follower drop
+* Without it the follower drove GATE above its final level and VREF overshot by
+* a third before the slow comparator let go. With the clamp the kick can only bring
+* the second stage to about the comparator's current, and the loop does the rest.
+XMkc1 KICK KICK KC1 GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkc2 KC1 KC1 KC2 GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkc3 KC2 KC1 KC3 GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkc4 KC3 KC1 GND GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * start-up injection
 * KICK lifts GATE through a follower and pulls PG down through a weak long device.
 * Both are needed, because the second stage follows GATE and PG alone would drift
-* back once KICK falls.
+* back once KICK falls. A second follower precharges the amplifier's tail node, whose
+* 30 pF of pair capacitance otherwise holds the amplifier off for microseconds. It is
+* an NMOS on KICK so that it is fully off in regulation (a PMOS mirrored from KP
+* leaked the comparator's residual current into CS and cost 24 dB of PSRR at 1 kHz).
 XMsg VIN KICK GATE GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMkcs VIN KICK CS GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsp PG KICK GND GND sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * power-down
