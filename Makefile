@@ -3,13 +3,20 @@
 CONFIG := signoff/chotra.toml
 BENCHES := dcreg noise psrr linestep loadstep loop startup startup_off iq bgloop bgstart
 
-.PHONY: sim unit signoff test $(addprefix sim-,$(BENCHES))
+.PHONY: sim unit gds signoff test $(addprefix sim-,$(BENCHES))
 
 # main benches at tt, one at a time
 sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%:
 	signoff sim $(CONFIG) $* --corner tt
+
+# layout of the core: the three leaves first, since the core places them
+LAYOUTS := erramp rcfilter summer core
+
+gds:
+	@mkdir -p build/gds
+	for block in $(LAYOUTS); do python3 layout/$$block.py || exit 1; done
 
 unit:
 	python3 -m pytest -q tests

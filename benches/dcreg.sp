@@ -31,13 +31,8 @@ echo "vout_max = $&high"
 * headroom at full load
 alter @iload[pwl] = [ 0 5e-3 1 5e-3 ]
 alter Iload dc = 5e-3
-save all
 op
 echo "vout_5ma_v = $&v(vout)"
 echo "gate_5ma_v = $&v(xdut.gate)"
-let du1_headroom = v(vin) - v(xdut.xcore.xdu1.cs) - @m.xdut.xcore.xdu1.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
-let du2_headroom = v(vin) - v(xdut.xcore.xdu2.cs) - @m.xdut.xcore.xdu2.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
-echo "du1_tail_headroom_v = $&du1_headroom"
-echo "du2_tail_headroom_v = $&du2_headroom"
 .endc
 .end

@@ -13,11 +13,5 @@ XRC VREF VRC GND chotra_rcfilter
 * VOUT reaches only the Cc top plate in the summer, so a loop probe can open it
 XSUM VIN GND VBP FA FB GATE VOUT chotra_summer
 
-* wire loads
-Cw_vref VREF GND 50f
-Cw_vrc VRC GND 30f
-Cw_fa FA GND 30f
-Cw_fb FB GND 30f
-Cw_gate GATE GND 30f
 
 .ends chotra_core

@@ -34,8 +34,5 @@ XM6 DIODE GND D2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.5
 XM3 DIODE DIODE GND GND sky130_fd_pr__nfet_01v8 w=14 l=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM4 OUT DIODE GND GND sky130_fd_pr__nfet_01v8 w=14 l=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* wire loads
-Cw_cs CS GND 20f
-Cw_out OUT GND 20f
 
 .ends chotra_erramp

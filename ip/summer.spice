@@ -49,10 +49,12 @@ XCc2 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCc3 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCc4 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* line feedforward, 0.8 pF from VIN into FA
+* line feedforward, 1.2 pF from VIN into FA
 * A VIN edge steps the pass current through its gds faster than the loop answers.
 * The charge this capacitor pushes through the FA cascode lifts GATE a little more than VIN.
-XCx FA VIN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* Near dropout (ss, 5 mA) the pass device needs more lift than in saturation (tt, ff),
+* so the value splits the difference: 1.5 pF overshot at tt and ff_hot.
+XCx FA VIN sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * GATE damping, 2 pF to VIN behind 4 kohm
 * The resistor makes GATE look resistive near the inner Cc loop crossover (about 20 MHz at 5 mA),
@@ -61,9 +63,5 @@ XRd GATE GDAMP GND sky130_fd_pr__res_high_po w=1 l=11.1
 XCg1 GDAMP VIN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCg2 GDAMP VIN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* wire loads
-Cw_fa FA GND 20f
-Cw_fb FB GND 20f
-Cw_gate GATE GND 20f
 
 .ends chotra_summer
