@@ -138,3 +138,113 @@ second reading of the plan and were checked by simulation.
        falling crossing (ff_hot, 5 mA).
      - Row loop_pm (both loops, both loads, every corner); the tests of the loop
        measurement with two crossings in either order.
+
+The first whole circuit was read again with its own waveforms at the worst
+corners, and decks at conditions that no locked row names were run against it.
+Cases L1 to L5 are its faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - With NCEN low VOUT peaked at 1.63 V at tt and 1.90 V at ff_hot during the
+       10 us VIN ramp, and raising EN with VIN up did the same, because VREF
+       overshot to 0.82 V when the bandgap start-up let go.
+     - high
+     - The start-up's follower drove the amplifier output above its final level
+       while the slow comparator was still on. KICK is now clamped by a replica
+       of the second stage, so the kick can bring the Banba current only to a
+       fraction of its final value, and a second follower precharges the
+       amplifier's tail node. The VOUT peak is now 1.203 V at worst and the
+       NCEN-off settling stays within 50 us.
+     - Project rows startup_peak, startup_off_peak and enable_peak (at most
+       1.26 V), bg_start_peak (VREF at most 0.63 V), enable_settle_on and
+       enable_settle_off (the enable bench, which also proves that raising EN
+       starts the regulator).
+   * - L2
+     - The 1 MHz line square wave left 20.75 mV pp on VOUT at ss_cold, 5 mA,
+       as a spike at each edge. Near dropout the pass device needs GATE to move
+       more than VIN, and the VIN-to-FA feedforward had been sized at tt.
+     - medium
+     - The feedforward is now 1.2 pF, set between the dropout corners (which need
+       more) and tt and ff_hot (which overshoot with more). Three attempts are in
+       the failure notes.
+     - Row vin_square at every corner and both loads.
+   * - L3
+     - NCEN changed while regulating glitches VOUT by about 75 mV, because DU2's
+       tail switches in nanoseconds.
+     - low
+     - None in the circuit, because NCEN is static. The datasheet states it with
+       the measured glitch.
+     - A datasheet figure from a bench that toggles NCEN, which comes with the
+       datasheet.
+   * - L4
+     - Below the specified 0.1 mA the loop is slow: a step from no load to 0.1 mA
+       dips VOUT by about 50 mV.
+     - low
+     - None, because the specification starts at 0.1 mA. The datasheet states the
+       minimum load.
+     - A datasheet figure, which comes with the datasheet.
+   * - L5
+     - The operating point of the whole regulator converges only by ngspice's
+       transient fallback.
+     - note
+     - None. Every deck prints VREF and VRC, and the prints were checked again on
+       the extracted core.
+     - VREF and VRC printed by every deck.
+
+The work orders for the corners, the drawn core and the model were read against
+the specification and the sign-off command's documented behaviour. Cases P1 to
+P5 are the traps found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - DU1 and DU2 are one cell, so a planted slip in that cell moves both and the
+       cut does not move. Once the core is drawn, a patch to the schematic alone
+       changes nothing that the rows simulate.
+     - high
+     - The planted fault swaps DU2's inputs in the core's layout script and its
+       schematic together, and rebuilds the GDS.
+     - The fault on row nc_cut in the sign-off configuration.
+   * - P2
+     - Probes inside the core (a net deep in DU1, a device's VDSAT) break after
+       extraction, because devices are renumbered and only labelled nets keep
+       their names.
+     - medium
+     - Decks of locked rows probe only ports and the labelled nets VRC, FA, FB
+       and GATE. The tail headroom print moved to make headroom, run on the
+       schematic.
+     - Every locked row runs on the extracted core; make headroom.
+   * - P3
+     - A VOUT peak row passes a regulator that never starts after EN rises.
+     - medium
+     - The enable bench also judges settling after the EN edge, against the
+       operating point with EN high.
+     - Project rows enable_settle_on and enable_settle_off.
+   * - P4
+     - Fast and hot at low supply was never simulated, because the lock's ff_hot
+       runs at 1.98 V.
+     - low to medium
+     - Added to the crossings.
+     - make crossings, recorded in the crossings note.
+   * - P5
+     - One RC filter MIM unit left out moves the cut by 0.3 dB at most, so a row
+       with margin stays green.
+     - low
+     - The layout fault is aimed at LVS, whose 1 % tolerance the 3.3 % loss
+       exceeds.
+     - The fault on lvs in the core's configuration.

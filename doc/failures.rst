@@ -129,3 +129,60 @@ counter-clockwise encirclement that the Nyquist criterion requires for a stable
 closed loop. The measurement now unwraps only loops that have gain at DC and
 reads a loop that starts below 0 dB with its phase wrapped. The inner margin at
 5 mA reads 54 degrees at 17.7 MHz.
+
+Start-up overshoot with the compensation off
+--------------------------------------------
+
+VOUT reached 1.63 V at tt and 1.90 V at ff_hot during the NCEN-off power-up.
+The start-up's follower lifted the bandgap amplifier's output to about 0.9 V,
+above its final 0.85 V, and the comparator that releases it needed about a
+microsecond to flip, so the Banba current overshot and VREF rang up to 0.82 V.
+KICK is now clamped by a diode-connected replica of the second stage behind one
+follower drop, so the kick brings the Banba current to a fraction of its final
+value and the amplifier finishes the start. The clamp width was chosen by trial
+at tt, ss_cold and ff_hot: one third of the second stage's width overshot at
+ff_hot (VREF 0.69 V), the full width took 35 us at ss_cold, two thirds is used.
+The clamped kick left the amplifier's tail node charging its 30 pF of pair
+capacitance at 1.5 uA, so a second follower on KICK precharges it. The NCEN-off
+settling at ss_cold and ss_hot is now 44 us against 50 us, against 34 us before.
+
+Tail precharge that leaked into the reference
+---------------------------------------------
+
+The first tail precharge was a PMOS mirrored from the comparator's KP node. In
+regulation the comparator sits only 50 mV past its threshold, so its losing side
+still carries a fifth of its tail, and that VIN-dependent current reached the
+amplifier's tail. PSRR at 1 kHz fell from 67 dB to 43 dB at ff_hot. An NMOS
+follower on KICK, which is fully off once KICK is low, restored it.
+
+Line square wave at ss_cold
+---------------------------
+
+With the wire loads of the drawn blocks removed, the 1 MHz square wave left
+19.96 mV pp at ss_cold and 19.1 mV at ss_hot (5 mA), against 20 mV, as a spike of
+about ±10 mV at each edge. Near dropout the pass device works in triode, where its
+output conductance is high, so GATE must move more than VIN at an edge, while in
+saturation at tt and ff_hot it should move about as much as VIN. The VIN-to-FA
+feedforward sets how far GATE jumps. Three values were tried at all four corners
+(5 mA, schematic):
+
+=========  =======  =======  =======  =======
+Cx         tt       ss_cold  ss_hot   ff_hot
+=========  =======  =======  =======  =======
+0.8 pF     14.0 mV  19.96    19.1     15.0
+1.0 pF     11.7     17.5     17.1     12.9
+1.5 pF     19.2     12.5     14.3     19.6
+1.2 pF     13.2     15.4     15.4     13.5
+=========  =======  =======  =======  =======
+
+1.2 pF is used. A fixed capacitor cannot serve both regions exactly, so the worst
+corner keeps a 4.6 mV margin rather than more.
+
+Extracted core
+--------------
+
+The drawn core adds 0.37 pF on FA and 1.4 pF on VRC, most of it plate wiring of
+the MIM capacitors, against the 30 fF estimated for each. On the extraction PSRR
+at 100 kHz at tt and 0.1 mA is 39.4 dB (41.4 dB on the schematic) and the
+stretch figure at 1 MHz drops by about 2 dB. The loop margins moved by less than
+one degree.
