@@ -54,12 +54,15 @@ vbp-noise: gds
 	signoff sim signoff/chotra.toml noise --corner tt --samples 0 --out build/records/with_vbp_cap
 
 # SIGNOFF OPEN passes only while every failing item is in signoff/pending
-signoff:
-	@mkdir -p build
+CONFIGS := chotra core
+
+signoff: gds
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
-	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
-	verdict=$$(tail -n 1 build/signoff.log); \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; *) echo "sign-off verdict: $$verdict (exit $$status)"; exit 1 ;; esac
+	@for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff.$$config.log 2>&1; status=$$?; cat build/signoff.$$config.log; \
+	  verdict=$$(tail -n 1 build/signoff.$$config.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off verdict of $$config: $$verdict (exit $$status)"; exit 1 ;; esac; \
+	done
 
 test: unit signoff

@@ -8,7 +8,7 @@ import klayout.db as db
 CELL = "chotra_core"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/usr/local/share/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 LYP = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 LAYERS = {

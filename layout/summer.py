@@ -10,7 +10,7 @@ CELL = "chotra_summer"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS_DIR = os.path.join(ROOT, "build", "gds")
 DEVICE_DIR = os.path.join(GDS_DIR, "devices_summer")
-PDK_ROOT = os.environ.get("PDK_ROOT", "/usr/local/share/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 # device sizes, um (W is the total of one schematic device)

@@ -33,12 +33,27 @@ res_xhigh_po against 30 pF of MIM on the chip.
 | Cell | File | Contents |
 |---|---|---|
 | chotra | ip/chotra.spice | the top: bandgap, core, output |
-| chotra_bandgap | ip/bandgap.spice | 0.6 V Banba bandgap, two-stage amplifier, start-up sensed at the VBE node, VBP bias |
-| chotra_core | ip/core.spice | DU1, DU2, the RC filter and the summer |
-| chotra_erramp | ip/erramp.spice | PMOS pair with grounded-gate cascodes and NMOS mirror, used as DU1 and DU2 |
-| chotra_rcfilter | ip/rcfilter.spice | 22 × 727 kohm res_xhigh_po, 30 × 1 pF MIM |
-| chotra_summer | ip/summer.spice | folded cascode, Cc, damped GATE capacitor, VIN feedforward |
+| chotra_bandgap | ip/bandgap.spice | 0.6 V Banba bandgap, two-stage amplifier, start-up sensed at the VBE node with a clamped kick, VBP bias |
+| chotra_core | ip/core.spice, layout/core.py | DU1, DU2, the RC filter and the summer (drawn) |
+| chotra_erramp | ip/erramp.spice, layout/erramp.py | PMOS pair with grounded-gate cascodes and NMOS mirror, used as DU1 and DU2 (drawn) |
+| chotra_rcfilter | ip/rcfilter.spice, layout/rcfilter.py | 22 × 727 kohm res_xhigh_po, 30 × 1 pF MIM (drawn) |
+| chotra_summer | ip/summer.spice, layout/summer.py | folded cascode, Cc, damped GATE capacitor, 1.2 pF VIN feedforward (drawn) |
 | chotra_output | ip/output.spice | 180 um pass PMOS, 120 kohm divider, EN pull-up and discharge |
+
+## Layout
+
+The core is drawn by four short klayout.db scripts (`make gds`), one per cell,
+which place devices from Magic's own generators and wire them by hand-chosen
+straight metal. DU1 and DU2 sit side by side and mirrored about the line between
+them, so both see the same gradient, and VREF reaches both from that line. Each
+pair is one common-centroid row (dummy, A, B, B, A, dummy) in its own n-well tied
+to the common source, with the NMOS mirror interdigitated below it. The RC filter
+is 22 straight res_xhigh_po segments side by side between two dummies, joined by
+metal, beside a 6 × 5 array of MIM units. The summer's sinks and PMOS mirror are
+interdigitated A B B A. The core measures 254 × 201 um (0.051 mm²), and the
+picture below is rendered by layout/core.py.
+
+![chotra_core layout](doc/chotra_core.png)
 
 ## Ports
 
@@ -100,23 +115,33 @@ core is not drawn yet, so no figure comes from an extracted layout.
 The project needs the `signoff` command, which judges every row of the locked
 limits (signoff/chotra.limits.toml) at every corner. Only a last line of
 SIGNOFF PASS is signed off. While items remain in signoff/pending, a run ends in
-SIGNOFF OPEN.
+SIGNOFF OPEN. signoff/chotra.toml holds the locked rows and the project's own,
+on the whole regulator with the drawn core extracted. signoff/core.toml checks
+the four drawn cells in DRC (KLayout and Magic) and LVS (netgen) and holds the
+core's own cancellation row on its extraction.
 
 | Command | What it does |
 |---|---|
+| `make gds` | draws the core into build/gds/ |
 | `make sim` | runs the main benches at tt through `signoff sim`, printing their figures |
-| `make test` | runs the measurement tests and the whole `signoff run`, as CI does |
+| `make test` | runs the measurement tests, draws the core and runs `signoff run` on both configurations, as CI does |
+| `make headroom` | DU tail headroom at the 1.59 V trough, on the schematic (not in CI) |
+| `make crossings` | each block's shortest bench at the range crossings that the lock does not hold (not in CI, see doc/crossings.rst) |
+| `make mismatch` | dcreg and noise over 300 mismatch samples at tt (not in CI, see doc/mismatch.rst) |
+| `make vbp-noise` | the noise bench at tt with and without the VBP capacitor (not in CI) |
 
-The benches need ngspice 45 and the SKY130 kit at $PDK_ROOT. The measurement
-scripts (measure/) need Python 3 with numpy, and their tests need pytest.
+The benches need ngspice 45 and the SKY130 kit at $PDK_ROOT, the layout needs
+Magic, netgen and the klayout Python package. The measurement scripts (measure/)
+need Python 3 with numpy, and their tests need pytest.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | the circuits, one block a file |
-| benches/ | ngspice testbenches, one per bench of the sign-off |
-| measure/ | settling, loop margin and noise measurements run after the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements; tests/cases holds their inputs |
-| doc/ | the design review and the design failures met so far |
+| layout/ | the klayout.db scripts of the drawn cells |
+| benches/ | ngspice testbenches, and benches/records.toml for the runs recorded outside CI |
+| measure/ | settling, loop margin, noise and mismatch statistics run after the benches |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | the design review, the design failures and the recorded runs |
