@@ -49,12 +49,12 @@ XCc2 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCc3 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCc4 VOUT FA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* line feedforward, 1.2 pF from VIN into FA
+* line feedforward, 1.6 pF from VIN into FA
 * A VIN edge steps the pass current through its gds faster than the loop answers.
 * The charge this capacitor pushes through the FA cascode lifts GATE a little more than VIN.
-* Near dropout (ss, 5 mA) the pass device needs more lift than in saturation (tt, ff),
-* so the value splits the difference: 1.5 pF overshot at tt and ff_hot.
-XCx FA VIN sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+* Near dropout (ss, and ff at 1.62 V, 5 mA) the pass device needs more lift than in
+* saturation (tt, ff at 1.98 V), so the value splits the difference on the extracted core.
+XCx FA VIN sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1
 
 * GATE damping, 2 pF to VIN behind 4 kohm
 * The resistor makes GATE look resistive near the inner Cc loop crossover (about 20 MHz at 5 mA),

@@ -28,7 +28,7 @@ RNC_W, RNC_L = 1, 60.4                  # XRnc1 to XRnc3
 RPC_W, RPC_L = 1, 60                    # XRpc1 to XRpc5
 RD_W, RD_L = 1, 11.1                    # XRd
 CC_SIDE = 22.2                          # XCc1 to XCc4
-CX_SIDE = 24.3                          # XCx
+CX_SIDE = 28.1                          # XCx
 CG_SIDE = 22.2                          # XCg1, XCg2
 
 # fingers per schematic device in the matched groups
