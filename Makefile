@@ -24,7 +24,9 @@ unit:
 # Recorded runs, too long or too specific for CI (benches/records.toml)
 RECORDS := benches/records.toml
 CROSSINGS := ff_hot_low fs_hot_low sf_hot_low sf_cold_low fs_cold_low ss_hot_high ff_cold_high
-CROSSING_BENCHES := bgstart dcreg psrr loop linestep
+CROSSING_BENCHES := dcreg psrr loop linestep bgstart
+comma := ,
+space := $(empty) $(empty)
 
 # DU tail headroom at the 1.59 V trough; reads device parameters, so schematic only
 headroom: gds
@@ -33,9 +35,10 @@ headroom: gds
 
 crossings: gds
 	@mkdir -p build/records
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 --out build/records/crossings/$$bench.$$corner || exit 1; \
-	done; done 2>&1 | tee build/records/crossings.log
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(RECORDS) $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	    --out build/records/crossings/$$bench; \
+	done > build/records/crossings.log 2>&1
 
 mismatch: gds
 	@mkdir -p build/records

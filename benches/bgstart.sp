@@ -43,7 +43,12 @@ set tstop = $&tstop
 let supply_dc = v(vsup)
 let ramp = v(tramp_node)
 alter @vsup[pwl] = [ 0 0 $&ramp $&supply_dc ]
-tran 20n $tstop 0 100n
+* Step limit 100 ns, or 1/2000 of a slower ramp: at 100 ns a 1 ms ramp took 11,000 forced
+* steps and at ff, 70 C and 1.62 V did not finish in 30 minutes. The start-up's own edges
+* are still followed by the truncation-error control.
+let tmax = max(100n, ramp/2000)
+set tmax = $&tmax
+tran 20n $tstop 0 $tmax
 let vref_final = v(vref)*0 + $vref_op
 meas tran vref_peak max v(vref)
 echo "vref_peak_v = $&vref_peak"

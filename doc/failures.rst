@@ -175,8 +175,24 @@ Cx         tt       ss_cold  ss_hot   ff_hot
 1.2 pF     13.2     15.4     15.4     13.5
 =========  =======  =======  =======  =======
 
-1.2 pF is used. A fixed capacitor cannot serve both regions exactly, so the worst
-corner keeps a 4.6 mV margin rather than more.
+1.2 pF looked best on the schematic. On the extracted core (which adds about
+0.4 pF on FA) and at the crossing of ff, 70 C and 1.62 V (make crossings), the
+figures moved, and that crossing, where the pass device is also near dropout, gave
+23.8 mV with 1.2 pF. Four more values were run on the extraction (5 mA):
+
+=========  =======  =======  =======  ================
+Cx         tt       ss_cold  ff_hot   ff, 70 C, 1.62 V
+=========  =======  =======  =======  ================
+1.0 pF              23.0              25.9
+1.35 pF    13.8     18.5     14.9     22.2
+1.6 pF     16.3     16.1     17.4     20.1
+1.8 pF     19.7     14.3     20.8     18.7
+=========  =======  =======  =======  ================
+
+1.6 pF is used (ss_hot 16.8 mV). No single value holds the fast low-supply
+crossing and ff_hot at 1.98 V both below 20 mV with margin, because one wants more
+lift and the other less, so that crossing stays on the pending list with its
+figure.
 
 Extracted core
 --------------

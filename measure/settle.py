@@ -59,6 +59,9 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="figure name, e.g. settle_ms")
     parser.add_argument("--unit", required=True, choices=sorted(UNITS))
     parser.add_argument("--prefix", help="stem for PREFIX_final_v and PREFIX_end_v (default from --signal)")
+    parser.add_argument("--late-as-span", action="store_true",
+                        help="when the run ends outside the window, print the time from the start to the "
+                             "end of the run, a lower bound that fails any limit shorter than the run")
     args = parser.parse_args(argv)
 
     try:
@@ -100,6 +103,16 @@ def main(argv=None):
 
     figure(f"{prefix}_final_v", final)
     figure(f"{prefix}_end_v", signal[-1])
+
+    # A signal that has not arrived by the end of the run settles later than the run lasts
+    if args.late_as_span and not low <= signal[-1] <= high:
+        if not time[0] <= after < time[-1]:
+            complain(f"no {args.name}: start time {after:g} s lies outside the transient")
+            return 1
+        complain(f"{args.name}: the last sample {signal[-1]:.6g} lies outside the window {low:g} to {high:g}; "
+                 f"printed as the run's length after the start, a lower bound")
+        figure(args.name, (time[-1] - after) * UNITS[args.unit])
+        return 0
 
     # Guards
     if not low <= final <= high:

@@ -95,6 +95,30 @@ def test_final_outside_window(tmp_path, cli):
     assert "window" in result.stderr
 
 
+def test_late_as_span(tmp_path, cli):
+    # A start-up that never happens: the operating point and the run both stay at zero
+    dead = np.zeros_like(TIME)
+    result = measure(cli, write_tran(tmp_path / "dead.txt", dead), "--late-as-span", final=0.0)
+    assert result.status == 0, result.stderr
+    assert result.one("settle_ms") == pytest.approx((TIME[-1] - STEP) * 1e3)
+    assert "lower bound" in result.stderr
+    # Without the option the same run gives no figure
+    assert "settle_ms" not in measure(cli, write_tran(tmp_path / "dead2.txt", dead), final=0.0).figures
+
+    # Arriving within the window changes nothing: the band entry is measured as before
+    result = measure(cli, write_tran(tmp_path / "tran.txt", first_order()), "--late-as-span")
+    assert result.one("settle_ms") == pytest.approx(TAU * np.log(100) * 1e3, rel=0.01)
+
+    # Ending inside the window but off the final value stays unjudged
+    low = first_order() * 0.97
+    assert "settle_ms" not in measure(cli, write_tran(tmp_path / "low.txt", low), "--late-as-span").figures
+
+    # Above the window counts as late too
+    high = first_order() * 1.1
+    result = measure(cli, write_tran(tmp_path / "high.txt", high), "--late-as-span")
+    assert result.one("settle_ms") == pytest.approx((TIME[-1] - STEP) * 1e3)
+
+
 def test_last_sample_disagrees(tmp_path, cli):
     low = first_order() * 0.97
     result = measure(cli, write_tran(tmp_path / "tran.txt", low))
