@@ -26,10 +26,11 @@ second reading of the plan and were checked by simulation.
      - Short-channel wide pairs (L = 0.25 um, W·L of 100 um² each), tail overdrive
        under 0.2 V, and no switch in series with the tail. NCEN switches the tail
        gate instead.
-     - dcreg prints each tail's VSD − VDSAT and GATE at 5 mA at every corner and
-       supply (lowest VIN 1.62 V, where ss_cold leaves 93 mV and GATE sits at
-       0.35 V); psrr and
-       nc_cut run at ss_cold. The 1.59 V trough itself is exercised by linestep.
+     - `make headroom` prints each tail's VSD − VDSAT at 5 mA with VIN at the
+       trough (1.585 V at the pins at ss): 63 mV at ss_cold, 222 mV at ss_hot and
+       322 mV at tt (schematic, 2026-12-24), against at least 50 mV. dcreg prints
+       GATE at 5 mA at every corner and supply; psrr and nc_cut run at ss_cold.
+       The trough itself is exercised by linestep.
    * - R2
      - A pass device sized at ss, 70 C falls short at ss, 0 C, because its threshold
        rises about 0.15 V on cooling while mobility gains only 7 %.
@@ -44,8 +45,9 @@ second reading of the plan and were checked by simulation.
        noise reaches both tails as common mode and both summer sinks share one
        bias line, so it cancels at GATE.
      - Row settle_off at every corner and load; row nc_cut sums every bandgap
-       device, whatever its path. The single noise run with and without the VBP
-       capacitor has not been run yet and is on the pending list.
+       device, whatever its path. `make vbp-noise` ran the noise bench at tt with
+       and without the VBP capacitor: the cut and the output noise move by less
+       than 0.03 dB and 0.5 uVrms (record "VBP capacitor and noise").
    * - R4
      - With cascode compensation the inner loop through Cc, the folding node, the
        cascode and GATE is underdamped near 80 MHz at ff_hot, while a probe at VFB
@@ -104,8 +106,10 @@ second reading of the plan and were checked by simulation.
      - medium
      - W3p40L3p40 pnp units, Banba mirror devices of at least 1,000 um² and a
        1.4 % VREF budget.
-     - Rows vout_min_mc and vout_max_mc. The 300-sample sigma comes with the
-       corner work as a make target.
+     - Rows vout_min_mc and vout_max_mc. `make mismatch` ran 300 samples at tt:
+       VOUT sigma 7.65 mV, worst 1.1788 V; VREF sigma 3.3 mV, a random share of
+       1.6 % at 3 sigma, over the 1.4 % budget, with the worst VOUT still 26.8 mV
+       inside its limit (record "Mismatch over 300 samples").
    * - R12
      - DU1's 400 um wide inputs put about 1 pF on VFB behind the divider's
        30 kohm, a pole near 5 MHz inside the loop.
@@ -240,7 +244,9 @@ P5 are the traps found there.
        runs at 1.98 V.
      - low to medium
      - Added to the crossings.
-     - make crossings, recorded in the crossings note.
+     - `make crossings`, recorded in "Range crossings": every block works at the
+       seven crossings; the line square wave at 5 mA reaches 20.1 mV at ff, 70 C,
+       1.62 V and at sf, 0 C, 1.62 V, and stays on the pending list.
    * - P5
      - One RC filter MIM unit left out moves the cut by 0.3 dB at most, so a row
        with margin stays green.

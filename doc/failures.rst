@@ -202,3 +202,23 @@ the MIM capacitors, against the 30 fF estimated for each. On the extraction PSRR
 at 100 kHz at tt and 0.1 mA is 39.4 dB (41.4 dB on the schematic) and the
 stretch figure at 1 MHz drops by about 2 dB. The loop margins moved by less than
 one degree.
+
+Planted start-up fault that gave no figure
+------------------------------------------
+
+With the start-up comparator's inputs swapped the bandgap never leaves its zero
+state, in the operating point as in the ramp. The settling measurement then had
+no final value inside its window and printed nothing, and an error does not count
+as a failed row, so the fault check found no row that went from pass to fail. A
+bandgap still outside its window at the end of the run now prints the run's 100
+us after the ramp as its settling time, a lower bound above the 40 us limit, and
+the fault fails bg_start at every corner.
+
+Bandgap start-up run that did not finish
+----------------------------------------
+
+With a 100 ns step limit the 1 ms ramp forced 11,000 steps through the whole
+regulator, and at ff, 70 C and 1.62 V with the amplifier offset forced to +1 mV
+ngspice had not finished after 30 minutes. The limit is now 1/2000 of the ramp
+(500 ns for 1 ms, still 100 ns for 10 us); the same run ends in 3 minutes, and
+the tt and ff_hot figures moved by less than 0.1 mV and 0.01 us.

@@ -6,6 +6,9 @@ tail. `make mismatch` runs dcreg and noise over 300 samples at tt with the
 drawn core extracted and the bandgap and output stage on the schematic (run on
 2026-12-24 with `make mismatch`; the noise half at 0.1 mA only, where the
 30-sample run had its lowest cut, to keep the run under an hour on 8 cores).
+The dcreg half ran on the core drawn with the earlier 1.2 pF VIN-to-FA
+feedforward, which takes no part in an operating point; the noise half ran on the
+core as it is, with 1.6 pF.
 
 VOUT
 ----

@@ -37,7 +37,7 @@ res_xhigh_po against 30 pF of MIM on the chip.
 | chotra_core | ip/core.spice, layout/core.py | DU1, DU2, the RC filter and the summer (drawn) |
 | chotra_erramp | ip/erramp.spice, layout/erramp.py | PMOS pair with grounded-gate cascodes and NMOS mirror, used as DU1 and DU2 (drawn) |
 | chotra_rcfilter | ip/rcfilter.spice, layout/rcfilter.py | 22 × 727 kohm res_xhigh_po, 30 × 1 pF MIM (drawn) |
-| chotra_summer | ip/summer.spice, layout/summer.py | folded cascode, Cc, damped GATE capacitor, 1.2 pF VIN feedforward (drawn) |
+| chotra_summer | ip/summer.spice, layout/summer.py | folded cascode, Cc, damped GATE capacitor, 1.6 pF VIN feedforward (drawn) |
 | chotra_output | ip/output.spice | 180 um pass PMOS, 120 kohm divider, EN pull-up and discharge |
 
 ## Layout
@@ -50,7 +50,7 @@ pair is one common-centroid row (dummy, A, B, B, A, dummy) in its own n-well tie
 to the common source, with the NMOS mirror interdigitated below it. The RC filter
 is 22 straight res_xhigh_po segments side by side between two dummies, joined by
 metal, beside a 6 × 5 array of MIM units. The summer's sinks and PMOS mirror are
-interdigitated A B B A. The core measures 254 × 201 um (0.051 mm²), and the
+interdigitated A B B A. The core measures 254 × 205 um (0.052 mm²), and the
 picture below is rendered by layout/core.py.
 
 ![chotra_core layout](doc/chotra_core.png)
@@ -67,48 +67,68 @@ picture below is rendered by layout/core.py.
 
 ## Results
 
-Every figure below comes from the schematic (with estimated wire loads), from one
-whole `signoff run signoff/chotra.toml` of this revision. The typical column is tt
-(1.8 V, 27 C); the worst column is the worst over tt, ss_cold, ss_hot and ff_hot
-and every load and supply that the row names. The mismatch rows use 30 fixed-seed
-samples at tt. NCEN is on unless a row says otherwise.
+Every figure below comes from one whole `signoff run signoff/chotra.toml` of this
+revision (2026-12-24, SIGNOFF OPEN), in which the drawn core is extracted (Magic,
+with parasitic capacitance) and the bandgap and output stage are simulated from
+their schematics with estimated wire loads. signoff reports such a mixed netlist
+as "on the schematic"; no row was run with every block extracted. The typical
+column is tt (1.8 V, 27 C); the worst column is the worst over tt, ss_cold,
+ss_hot and ff_hot and every load and supply that the row names. The mismatch rows
+use 30 fixed-seed samples at tt. NCEN is on unless a row says otherwise.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| VOUT over load and VIN | 1.152 to 1.248 V | 1.1994 to 1.2007 V | 1.1937 V ff_hot 1.62 V; 1.2036 V ss_cold 1.62 V | met |
-| VOUT, mismatch | 1.152 to 1.248 V | 1.1739 to 1.2194 V | | met |
-| Bandgap noise cut at 10 kHz | ≥ 15 dB | 29.8 dB (0.1 mA), 29.9 dB (5 mA) | 27.3 dB ff_hot 0.1 mA | met |
-| Bandgap noise cut, mismatch | ≥ 15 dB | 26.9 to 30.2 dB | | met |
-| PSRR at 1 kHz | ≥ 40 dB | 64.8 dB, 61.4 dB | 52.4 dB ss_cold 5 mA | met |
-| PSRR at 100 kHz | ≥ 20 dB | 47.2 dB, 49.8 dB | 43.7 dB ss_hot 0.1 mA | met |
-| Line square wave, 50 mV pp at 1 MHz | ≤ 20 mV pp | 4.4 mV, 14.9 mV | 20.75 mV ss_cold 5 mA | missed, pending |
-| Load step 0.5 to 3 mA in 1 us | ≤ 150 mV | 14.3 mV | 18.4 mV ss_hot | met |
-| Loop phase margin, outer and inner | ≥ 45° | 60.9° and 79.2° (0.1 mA), 90.7° and 53.8° (5 mA) | 52.2° ff_hot 5 mA, inner | met |
-| Bandgap amplifier phase margin | ≥ 45° | 58.3° | 57.7° ff_hot | met |
-| Start-up to 1 %, NCEN on | ≤ 4 ms | 2.24 ms | 2.94 ms ss_cold 5 mA | met |
-| Start-up to 1 %, NCEN off | ≤ 50 us | 24.0 us | 34.1 us ss_cold 5 mA | met |
-| Bandgap start-up, 10 us and 1 ms ramps | ≤ 40 us | 14.0 us | 24.2 us ss_cold | met |
-| Whole regulator from power-up (function_tt, function) | 1.152 to 1.248 V | 1.1997 to 1.2001 V | 1.1943 V ff_hot 5 mA | met |
-| Quiescent current at 0.1 mA | ≤ 120 uA (tt) | 92.6 uA | | met |
-| Output noise, 100 Hz to 100 kHz (stretch) | ≤ 60 uVrms | 92.1 uVrms | 95.5 uVrms ff_hot 5 mA | missed |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 27.1 dB, 30.6 dB | 24.4 dB ss_hot 0.1 mA | missed |
+| VOUT over load and VIN | 1.152 to 1.248 V | 1.1994 to 1.2007 V | 1.1939 V ff_hot 1.8 V; 1.2036 V ss_cold 1.62 V | met |
+| VOUT, mismatch | 1.152 to 1.248 V | 1.1798 to 1.2168 V | | met |
+| Bandgap noise cut at 10 kHz | ≥ 15 dB | 30.2 dB (0.1 mA), 30.3 dB (5 mA) | 27.7 dB ff_hot 0.1 mA | met |
+| Bandgap noise cut, mismatch | ≥ 15 dB | 26.1 to 30.6 dB | | met |
+| PSRR at 1 kHz | ≥ 40 dB | 64.0 dB, 60.8 dB | 52.2 dB ss_cold 5 mA | met |
+| PSRR at 100 kHz | ≥ 20 dB | 35.6 dB, 36.2 dB | 33.1 dB ss_hot 0.1 mA | met |
+| Line square wave, 50 mV pp at 1 MHz | ≤ 20 mV pp | 14.4 mV, 16.3 mV | 17.4 mV ff_hot 5 mA | met |
+| Load step 0.5 to 3 mA in 1 us | ≤ 150 mV | 14.5 mV | 18.8 mV ss_hot | met |
+| Loop phase margin, outer and inner | ≥ 45° | 60.0° and 74.2° (0.1 mA), 89.9° and 56.0° (5 mA) | 51.7° ff_hot 0.1 mA | met |
+| Bandgap amplifier phase margin | ≥ 45° | 58.5° | 57.7° ff_hot | met |
+| Start-up to 1 %, NCEN on | ≤ 4 ms | 2.34 ms, 2.37 ms | 3.07 ms ss_hot 5 mA | met |
+| Start-up to 1 %, NCEN off | ≤ 50 us | 24.4 us | 44.7 us ss_hot 0.1 mA | met |
+| Bandgap start-up, 10 us and 1 ms ramps | ≤ 40 us | 14.2 us | 34.3 us ss_hot | met |
+| Whole regulator from power-up (function_tt, function) | 1.152 to 1.248 V | 1.1997 to 1.2001 V | 1.1937 V ff_hot 5 mA | met |
+| Quiescent current at 0.1 mA | ≤ 120 uA (tt) | 93.0 uA | | met |
+| Output noise, 100 Hz to 100 kHz (stretch) | ≤ 60 uVrms | 89.3 uVrms, 89.8 uVrms | 93.7 uVrms ff_hot 5 mA | missed |
+| PSRR at 1 MHz (stretch) | ≥ 30 dB | 16.2 dB, 18.5 dB | 14.5 dB ss_hot 0.1 mA | missed |
 | Model against transistors | ≤ 2 dB | | | not built, pending |
 
-The loop gain at 100 kHz is 23.9 dB at 0.1 mA and tt, and the outer loop crosses
-0 dB at 1.47 MHz (0.1 mA) and 1.70 MHz (5 mA). The project adds one row of its
-own, bg_start_offset: the bandgap still starts within 24.3 us at every corner with
-its amplifier offset forced to +1 mV or −1 mV.
+The project's own rows, from the same run:
 
-Settling times count from the start of the 10 us VIN ramp for VOUT and from the
-end of the ramp for VREF. They are printed only when the final value (the
-operating point of the same corner and load) lies inside its window and the run
-ends there. The RC filter resistor's thermal noise is added by hand to the output
-noise, because the res_xhigh_po body makes no noise in ngspice. ngspice also drops
-that resistor's temperature coefficient (about −2.5e-3/K), so on silicon the RC
-corner at ff_hot is near 490 Hz rather than the simulated one.
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| Bandgap start-up, amplifier offset ±1 mV | ≤ 40 us | 14.6 us | 34.7 us ss_hot +1 mV | met |
+| VOUT peak, VIN ramp, NCEN on | ≤ 1.26 V | 1.2001 V | 1.2035 V ss_cold 0.1 mA | met |
+| VOUT peak, VIN ramp, NCEN off | ≤ 1.26 V | 1.1936 V | 1.2027 V ff_hot 0.1 mA | met |
+| VOUT peak, EN rising, NCEN on and off | ≤ 1.26 V | 1.2005 V | 1.2042 V ss_cold 0.1 mA | met |
+| Settling after EN rises, NCEN on | ≤ 4 ms | 2.37 ms | 3.02 ms ss_hot 5 mA | met |
+| Settling after EN rises, NCEN off | ≤ 50 us | 24.4 us | 37.5 us ss_hot 5 mA | met |
+| VREF peak during the VIN ramp | ≤ 0.63 V | 0.611 V | 0.619 V ff_hot 1 ms ramp | met |
 
-Open items, each with its reason, are in signoff/pending, which CI prints. The
-core is not drawn yet, so no figure comes from an extracted layout.
+The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt, and
+its gain at 100 kHz is 23.7 dB at tt and 21.3 dB at ss_hot, 5 mA.
+`signoff run signoff/core.toml` (SIGNOFF PASS, same revision) holds the core alone
+to its own cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at
+least 20 dB: 29.8 dB at tt and 27.4 dB at ff_hot, 0.1 mA, on the extraction
+alone.
+
+Settling times count from the start of the 10 us VIN ramp or the EN edge for
+VOUT and from the end of the ramp for VREF. They are printed only when the final
+value (the operating point of the same corner and load) lies inside its window and
+the run ends there; a bandgap that has not arrived by the end of its run prints
+the run's 100 us as a lower bound. The RC filter resistor's thermal noise is added
+by hand to the output noise, because the res_xhigh_po body makes no noise in
+ngspice. ngspice also drops that resistor's temperature coefficient (about
+−2.5e-3/K), so on silicon the RC corner at ff_hot is near 490 Hz rather than the
+simulated one.
+
+Runs outside CI: the range crossings that the lock does not hold are in
+doc/crossings.rst, 300 mismatch samples in doc/mismatch.rst. Open items, each with
+its reason, are in signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -128,7 +148,7 @@ core's own cancellation row on its extraction.
 | `make headroom` | DU tail headroom at the 1.59 V trough, on the schematic (not in CI) |
 | `make crossings` | each block's shortest bench at the range crossings that the lock does not hold (not in CI, see doc/crossings.rst) |
 | `make mismatch` | dcreg and noise over 300 mismatch samples at tt (not in CI, see doc/mismatch.rst) |
-| `make vbp-noise` | the noise bench at tt with and without the VBP capacitor (not in CI) |
+| `make vbp-noise` | the noise bench at tt with and without the VBP capacitor (not in CI, see doc/vbp_noise.rst) |
 
 The benches need ngspice 45 and the SKY130 kit at $PDK_ROOT, the layout needs
 Magic, netgen and the klayout Python package. The measurement scripts (measure/)
