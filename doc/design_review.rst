@@ -176,9 +176,11 @@ Cases L1 to L5 are its faults.
        as a spike at each edge. Near dropout the pass device needs GATE to move
        more than VIN, and the VIN-to-FA feedforward had been sized at tt.
      - medium
-     - The feedforward is now 1.2 pF, set between the dropout corners (which need
-       more) and tt and ff_hot (which overshoot with more). Three attempts are in
-       the failure notes.
+     - The feedforward is now 1.6 pF, set on the extracted core between the
+       dropout corners (which need more) and tt and ff_hot at 1.98 V (which
+       overshoot with more): 17.4 mV at worst (ff_hot, 5 mA). Three values on
+       the schematic and four on the extraction are in the failure notes. The
+       crossing of ff, 70 C and 1.62 V still gives 20.1 mV and stays pending.
      - Row vin_square at every corner and both loads.
    * - L3
      - NCEN changed while regulating glitches VOUT by about 75 mV, because DU2's
