@@ -222,3 +222,16 @@ regulator, and at ff, 70 C and 1.62 V with the amplifier offset forced to +1 mV
 ngspice had not finished after 30 minutes. The limit is now 1/2000 of the ramp
 (500 ns for 1 ms, still 100 ns for 10 us); the same run ends in 3 minutes, and
 the tt and ff_hot figures moved by less than 0.1 mV and 0.01 us.
+
+Sign-off run over its time
+--------------------------
+
+One whole CI run took 52 minutes of wall time and 339 CPU-minutes on 8 cores,
+against the 30 minutes the specification aims at. Most of it was the DC fallback:
+a mismatch sample or corner whose operating point defeats source stepping spends
+about 20 s per operating point in the 10 ms pseudo-transient at 2 us steps, and
+dcreg and noise take three or four operating points each, so those runs took 140
+to 210 s under full load against 30 to 50 s for the others. The pseudo-transient
+step is now 20 us, still a twentieth of the RC filter's time constant: a slow
+noise sample at tt ran in 42 s instead of 111 s alone, with the cut within 0.002
+dB and VOUT within 0.1 mV.
