@@ -226,12 +226,21 @@ the tt and ff_hot figures moved by less than 0.1 mV and 0.01 us.
 Sign-off run over its time
 --------------------------
 
-One whole CI run took 52 minutes of wall time and 339 CPU-minutes on 8 cores,
-against the 30 minutes the specification aims at. Most of it was the DC fallback:
-a mismatch sample or corner whose operating point defeats source stepping spends
-about 20 s per operating point in the 10 ms pseudo-transient at 2 us steps, and
-dcreg and noise take three or four operating points each, so those runs took 140
-to 210 s under full load against 30 to 50 s for the others. The pseudo-transient
-step is now 20 us, still a twentieth of the RC filter's time constant: a slow
-noise sample at tt ran in 42 s instead of 111 s alone, with the cut within 0.002
-dB and VOUT within 0.1 mV.
+One whole CI run takes 52 minutes of wall time and 339 CPU-minutes on 8 cores,
+against the 30 minutes that the specification aims at. Most of it is the DC
+fallback: a mismatch sample or corner whose operating point defeats source
+stepping spends about 20 s per operating point in the 10 ms pseudo-transient at
+2 us steps, and dcreg and noise take three or four operating points each, so those
+runs take 140 to 210 s under full load against 30 to 50 s for the others. The
+bandgap's 1 ms start-up ramps at ff_hot and ss_hot (5 to 10 minutes each, about 22
+Newton iterations per time point while the enable inverters switch at 0.5 to 0.8 V
+of VIN) end the run.
+
+A 20 us pseudo-transient step cut the run to 34 minutes and 199 CPU-minutes and
+left the whole regulator's figures alone (a slow noise sample: cut within 0.002
+dB), but ngspice keeps the pseudo-transient's last point as the operating point
+without a Newton pass, and in the bandgap bench that point moved VREF by 0.8 mV
+at tt (bg_start at tt went from 14.2 to 21.1 us, because the final value sets the
+window). A 10 us step still moved VREF by up to 69 uV at ff_hot, against 2 uV
+between 10 ms and 40 ms at 2 us. The step stays 2 us. The cure is a DC solution
+that converges without the fallback (review case L5).
