@@ -226,15 +226,15 @@ the tt and ff_hot figures moved by less than 0.1 mV and 0.01 us.
 Sign-off run over its time
 --------------------------
 
-One whole CI run takes 52 minutes of wall time and 339 CPU-minutes on 8 cores,
-against the 30 minutes that the specification aims at. Most of it is the DC
-fallback: a mismatch sample or corner whose operating point defeats source
-stepping spends about 20 s per operating point in the 10 ms pseudo-transient at
+One whole CI run takes 49 to 52 minutes of wall time and 318 to 339 CPU-minutes
+on 8 cores (two runs), against the 30 minutes that the specification aims at.
+Most of it is the DC fallback: a mismatch sample or corner whose operating point
+defeats source stepping spends about 20 s per operating point in the 10 ms pseudo-transient at
 2 us steps, and dcreg and noise take three or four operating points each, so those
 runs take 140 to 210 s under full load against 30 to 50 s for the others. The
 bandgap's 1 ms start-up ramps at ff_hot and ss_hot (5 to 10 minutes each, about 22
-Newton iterations per time point while the enable inverters switch at 0.5 to 0.8 V
-of VIN) end the run.
+Newton iterations per time point while the start-up reference's long series
+devices and the comparator turn on, between 0.5 and 0.8 V of VIN) end the run.
 
 A 20 us pseudo-transient step cut the run to 34 minutes and 199 CPU-minutes and
 left the whole regulator's figures alone (a slow noise sample: cut within 0.002
