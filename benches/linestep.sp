@@ -15,7 +15,7 @@ Cload vout 0 200p
 Iload vout 0 {iload}
 
 .control
-save v(vout) v(xdut.vref) v(xdut.xcore.vrc)
+save v(vout) v(vin) v(xdut.vref) v(xdut.xcore.vrc)
 op
 echo "vref_v = $&v(xdut.vref)"
 echo "vrc_v = $&v(xdut.xcore.vrc)"
@@ -27,5 +27,7 @@ meas tran vout_top max v(vout) from=20u to=30u
 meas tran vout_bottom min v(vout) from=20u to=30u
 let swing = (vout_top - vout_bottom)*1e3
 echo "vout_pp_mv = $&swing"
+set wr_vecnames
+wrdata linestep.txt v(vout) v(vin)
 .endc
 .end

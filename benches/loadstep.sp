@@ -24,5 +24,7 @@ meas tran vout_before find v(vout) at=10u
 meas tran vout_lowest min v(vout) from=10u to=40u
 let dip = (vout_before - vout_lowest)*1e3
 echo "dip_mv = $&dip"
+set wr_vecnames
+wrdata loadstep.txt v(vout)
 .endc
 .end

@@ -188,15 +188,20 @@ Cases L1 to L5 are its faults.
      - low
      - None in the circuit, because NCEN is static. The datasheet states it with
        the measured glitch.
-     - A datasheet figure from a bench that toggles NCEN, which comes with the
-       datasheet.
+     - benches/ncen_toggle.sp (make ncen-toggle, doc/ncen_toggle.rst): at the
+       four corners VOUT dips 61 to 84 mV when NCEN falls and overshoots by up
+       to 154 mV when it rises, back within 1 % after 450 us at worst. The
+       datasheet gives NCEN as static with these figures.
    * - L4
      - Below the specified 0.1 mA the loop is slow: a step from no load to 0.1 mA
        dips VOUT by about 50 mV.
      - low
      - None, because the specification starts at 0.1 mA. The datasheet states the
        minimum load.
-     - A datasheet figure, which comes with the datasheet.
+     - benches/light_load.sp (make light-load, doc/light_load.rst): VOUT keeps
+       its DC level within 1.5 mV down to no load, and the step from no load to
+       0.1 mA dips it by 48 to 59 mV, back within 1 % in 0.4 us. The datasheet
+       gives 0.1 mA as the minimum load with these figures.
    * - L5
      - The operating point of the whole regulator converges only by ngspice's
        transient fallback.
@@ -225,7 +230,9 @@ P5 are the traps found there.
      - high
      - The planted fault swaps DU2's inputs in the core's layout script and its
        schematic together, and rebuilds the GDS.
-     - The fault on row nc_cut in the sign-off configuration.
+     - The fault on row nc_cut in the sign-off configuration, and the same patch
+       as a second fault on row model_cut, since the model fitted to the faulty
+       blocks loses its cut too (−6.0 dB at tt).
    * - P2
      - Probes inside the core (a net deep in DU1, a device's VDSAT) break after
        extraction, because devices are renumbered and only labelled nets keep

@@ -244,3 +244,37 @@ at tt (bg_start at tt went from 14.2 to 21.1 us, because the final value sets th
 window). A 10 us step still moved VREF by up to 69 uV at ff_hot, against 2 uV
 between 10 ms and 40 ms at 2 us. The step stays 2 us. The cure is a DC solution
 that converges without the fallback (review case L5).
+
+Model fit, net by net
+---------------------
+
+The model's first fit balanced Kirchhoff's law at each measured net by linear
+least squares over nine excitations of the closed regulator (signoff sim model,
+tt, 2026-12-24, core extracted). It matched the nets that the excitations move
+strongly, but in a closed loop the node voltages are tied to each other, so
+combinations along the loop were set by couplings that the network lacked:
+the fitted folding-node conductance came out negative, gm1 at a third of its
+value, and the model's noise gain with NCEN on was 29 dB off. Three couplings
+were added (each pair's gates to VREF and VIN through its common source, and VIN
+into FB), and the linear fit became the start of a Levenberg-Marquardt fit on the
+responses themselves, with a pull towards the design values. The error fell to
+0.3 dB at tt.
+
+Model PSRR at 1 kHz
+-------------------
+
+With separate VIN-driven currents into FA and FB the model's PSRR at 1 kHz was
+39.5 dB against 64.0 dB on the transistors at tt. The two folding sinks share one
+gate line, so whatever VIN does to their current reaches GATE through both paths
+and cancels in the summer. Fitting the two as one parameter gave 64.4 dB.
+
+Model drift at ss_cold
+----------------------
+
+With every parameter free, the response fit traded the divider's ratio for the
+poorly modelled VIN paths, and at ss_cold the model's VOUT per VREF at 10 Hz came
+out 0.58 dB below the divider's 2 (err_db 7.1 dB). The parameters that Kirchhoff's
+law sets exactly at VRC and at the divider (the RC filter, the divider, its
+capacitors and the load) now keep their linear-fit values, and DU2's share is
+taken per volt at VRC, so that the RC node's own fit does not enter it. The error
+is 0.5 dB or less at all four corners.

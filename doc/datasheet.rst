@@ -1,0 +1,851 @@
+Chotra datasheet
+================
+
+Chotra is a capacitor-less 1.2 V linear regulator for SKY130. It supplies the
+analog front end of a wearable ECG and bioimpedance chip from the 1.62 to 1.98 V
+rail that it shares with the digital core, at 0.1 to 5 mA. Its distinctive
+feature is self-compensation of the reference's noise: at 10 kHz the bandgap's
+noise reaches VOUT about 30 dB weaker than in the same regulator with the
+compensation off. VOUT is not trimmed.
+
+Operation
+---------
+
+The regulator has three blocks. A Banba bandgap gives VREF near 0.6 V and the
+bias line VBP. The core (DU1, DU2, an RC filter and a summer) drives the pass
+gate. The output stage holds the 180 um pass PMOS and a divider of gain 2.
+
+DU1 and DU2 are two instances of one cell, a PMOS pair with grounded-gate
+cascodes and an NMOS mirror, run at equal tail current. DU1 compares VREF with
+VFB = VOUT/2 and closes the loop. DU2 compares VREF with VRC, a copy of VREF
+taken through 16 Mohm of res_xhigh_po against 30 pF of MIM (corner about
+330 Hz). The folded-cascode summer subtracts DU2's output current from DU1's,
+so the pass gate receives gm·(VRC − VFB).
+
+At DC the capacitor carries no current, VRC equals VREF, and DU1 alone sets
+VOUT = 2·VREF. Above the RC corner VRC no longer follows the noise on VREF, so
+that noise reaches both pairs at the same input and their currents cancel in the
+summer. What is left of the bandgap's noise at VOUT is roughly its noise scaled
+by the magnitude of the filter's response H_RC(f), plus the gm mismatch of the
+two pairs. Below the corner the copy follows VREF and the compensation does
+nothing.
+
+With NCEN low DU2's tail is off and Chotra is a plain regulator whose output
+follows VREF at every frequency. NCEN is a static pin. It is meant to be set at
+power-up, because changing it while the regulator runs glitches VOUT (see
+"NCEN toggle").
+
+Ports
+-----
+
+The ports are those of subcircuit ``chotra`` in ip/chotra.spice, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 20 54
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VIN
+     - supply
+     - 1.62 to 1.98 V
+     - input rail, shared with the digital core
+   * - GND
+     - supply
+     - 0 V
+     - ground and substrate
+   * - EN
+     - input, static
+     - CMOS at VIN
+     - high enables the regulator. Low turns every bias off, holds the pass
+       gate at VIN and discharges VOUT.
+   * - NCEN
+     - input, static
+     - CMOS at VIN
+     - high enables the compensation (DU2's tail)
+   * - VOUT
+     - output
+     - 1.2 V, 0.1 to 5 mA
+     - regulated output
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - VIN
+     - 1.62 to 1.98 V
+   * - Load current
+     - 0.1 to 5 mA
+   * - Load capacitance
+     - 200 pF (the front end's decoupling, on every testbench)
+   * - Temperature
+     - 0 to 70 C
+   * - EN, NCEN
+     - static, at GND or VIN
+
+Sign-off judges every row at four corners. Rows that name VIN also run 1.62,
+1.8 and 1.98 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 40
+
+   * - Corner
+     - Process
+     - VIN
+     - Temperature
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 70 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+The remaining crossings of the ranges (for example ff at 70 C on 1.62 V) are
+recorded in doc/crossings.rst.
+
+Results
+-------
+
+Every transistor figure in the table comes from the whole sign-off run of
+2026-12-24 (revision be1d58d, fresh clone, as CI). It ended in SIGNOFF OPEN, with
+25 of the 26 binding rows met, model_err not yet built, both stretch rows missed
+and both planted faults caught. The circuits, layout and benches of those rows
+have not changed since, and the model rows come from the model bench (source M
+below). The Source column names the netlist of each row:
+
+- E: core extracted (Magic, with parasitic capacitance), bandgap and output on
+  the schematic with estimated wire loads. No row was run with every block
+  extracted.
+- B: core extracted and bandgap on the schematic, on a testbench that holds the
+  bandgap and the core only.
+- M: the Verilog-A model, fitted at each corner to the core extraction with the
+  bandgap and output on the schematic. These two rows come from
+  ``signoff sim signoff/chotra.toml model`` at the four corners on 2026-12-24,
+  on the same netlists (see "Model").
+
+Typical is tt at 1.8 V and 27 C. Two typical figures are at 0.1 mA and 5 mA,
+or at the 10 us and 1 ms VIN ramps for the bandgap rows. Worst is the lowest
+margin over the four corners and every load, supply and ramp that the row
+names. Margin is the worst figure's distance from the limit in the row's unit,
+and it is negative where the row is missed. The mismatch rows run 30 fixed-seed
+samples at tt, and their typical column gives the spread of all samples. NCEN
+is on unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 17 11 15 9 6 7
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Where
+     - Margin
+     - Source
+     - Status
+   * - vout_min: VOUT, lowest over load 0.1 to 5 mA
+     - ≥ 1.152 V
+     - 1.1994 V (lowest of 1.62, 1.8, 1.98 V)
+     - 1.1939 V
+     - ff_hot, 1.8 V
+     - 41.9 mV
+     - E
+     - met
+   * - vout_max: VOUT, highest over load
+     - ≤ 1.248 V
+     - 1.2007 V (highest of 1.62, 1.8, 1.98 V)
+     - 1.2036 V
+     - ss_cold, 1.62 V
+     - 44.4 mV
+     - E
+     - met
+   * - vout_min_mc: VOUT lowest, mismatch
+     - ≥ 1.152 V
+     - 1.1798 to 1.2161 V
+     - 1.1798 V
+     - tt, 1.62 V, sample 13
+     - 27.8 mV
+     - E
+     - met
+   * - vout_max_mc: VOUT highest, mismatch
+     - ≤ 1.248 V
+     - 1.1805 to 1.2168 V
+     - 1.2168 V
+     - tt, 1.62 V, sample 10
+     - 31.2 mV
+     - E
+     - met
+   * - nc_cut: bandgap noise at VOUT at 10 kHz, NCEN off over NCEN on
+     - ≥ 15 dB
+     - 30.23, 30.28 dB
+     - 27.68 dB
+     - ff_hot, 0.1 mA
+     - 12.68 dB
+     - E
+     - met
+   * - nc_cut_mc: the same, mismatch
+     - ≥ 15 dB
+     - 26.10 to 30.59 dB
+     - 26.10 dB
+     - tt, 0.1 mA, sample 8
+     - 11.10 dB
+     - E
+     - met
+   * - noise_uvrms: output noise 100 Hz to 100 kHz (stretch)
+     - ≤ 60 uVrms
+     - 89.31, 89.76 uVrms
+     - 93.70 uVrms
+     - ff_hot, 5 mA
+     - −33.70 uVrms
+     - E
+     - missed
+   * - psrr_1k: PSRR at 1 kHz
+     - ≥ 40 dB
+     - 63.96, 60.76 dB
+     - 52.18 dB
+     - ss_cold, 5 mA
+     - 12.18 dB
+     - E
+     - met
+   * - psrr_100k: PSRR at 100 kHz
+     - ≥ 20 dB
+     - 35.58, 36.22 dB
+     - 33.13 dB
+     - ss_hot, 0.1 mA
+     - 13.13 dB
+     - E
+     - met
+   * - psrr_1m: PSRR at 1 MHz (stretch)
+     - ≥ 30 dB
+     - 16.24, 18.53 dB
+     - 14.53 dB
+     - ss_hot, 0.1 mA
+     - −15.47 dB
+     - E
+     - missed
+   * - vin_square: VOUT under a 50 mV pp, 1 MHz square on VIN through
+       1 ohm, 1 ns edges
+     - ≤ 20 mV pp
+     - 14.44, 16.33 mV
+     - 17.42 mV
+     - ff_hot, 5 mA
+     - 2.58 mV
+     - E
+     - met
+   * - load_dip: VOUT dip, load step 0.5 to 3 mA in 1 us
+     - ≤ 150 mV
+     - 14.50 mV
+     - 18.78 mV
+     - ss_hot
+     - 131.2 mV
+     - E
+     - met
+   * - loop_pm: phase margin, outer and inner loop
+     - ≥ 45°
+     - 60.0° and 74.2° (0.1 mA), 89.9° and 56.0° (5 mA)
+     - 51.7°
+     - ff_hot, 0.1 mA, outer
+     - 6.7°
+     - E
+     - met
+   * - bg_pm: bandgap amplifier phase margin
+     - ≥ 45°
+     - 58.5°
+     - 57.7°
+     - ff_hot
+     - 12.7°
+     - B
+     - met
+   * - settle_on: VOUT within 1 % after a 10 us VIN ramp
+     - ≤ 4 ms
+     - 2.344, 2.375 ms
+     - 3.066 ms
+     - ss_hot, 5 mA
+     - 0.934 ms
+     - E
+     - met
+   * - settle_off: the same, NCEN off
+     - ≤ 50 us
+     - 24.38, 24.35 us
+     - 44.70 us
+     - ss_hot, 0.1 mA
+     - 5.30 us
+     - E
+     - met
+   * - bg_start: VREF within 1 % after the VIN ramp ends
+     - ≤ 40 us
+     - 14.23, 0 us
+     - 34.29 us
+     - ss_hot, 10 us ramp
+     - 5.71 us
+     - E
+     - met
+   * - function_tt: VOUT at the end of a power-up, tt
+     - 1.152 to 1.248 V
+     - 1.2001, 1.1997 V
+     - 1.1997 V
+     - tt, 5 mA
+     - 47.7 mV
+     - E
+     - met
+   * - function: the same at every corner
+     - 1.152 to 1.248 V
+     - 1.2001, 1.1997 V
+     - 1.1937 V
+     - ff_hot, 5 mA
+     - 41.7 mV
+     - E
+     - met
+   * - iq: quiescent current at 0.1 mA, load excluded (tt only)
+     - ≤ 120 uA
+     - 93.03 uA
+     - 93.03 uA
+     - tt
+     - 26.97 uA
+     - E
+     - met
+   * - model_err: model against transistors, bandgap noise gain at
+       10 kHz, NCEN on and off
+     - ≤ 2 dB
+     - 0.36 dB
+     - 0.47 dB
+     - ss_hot
+     - 1.53 dB
+     - M
+     - met
+   * - bg_start_offset: bg_start with the bandgap amplifier's offset
+       forced to ±1 mV (project)
+     - ≤ 40 us
+     - 13.85 us (−1 mV), 14.63 us (+1 mV), 10 us ramp
+     - 34.73 us
+     - ss_hot, +1 mV, 10 us ramp
+     - 5.27 us
+     - E
+     - met
+   * - startup_peak: highest VOUT during the VIN ramp (project)
+     - ≤ 1.26 V
+     - 1.2001, 1.1997 V
+     - 1.2035 V
+     - ss_cold, 0.1 mA
+     - 56.5 mV
+     - E
+     - met
+   * - startup_off_peak: the same, NCEN off (project)
+     - ≤ 1.26 V
+     - 1.1934, 1.1936 V
+     - 1.2027 V
+     - ff_hot, 0.1 mA
+     - 57.3 mV
+     - E
+     - met
+   * - enable_peak: highest VOUT after EN rises, NCEN on and off (project)
+     - ≤ 1.26 V
+     - 1.2005 V (highest of four)
+     - 1.2042 V
+     - ss_cold, 0.1 mA, NCEN on
+     - 55.8 mV
+     - E
+     - met
+   * - enable_settle_on: VOUT within 1 % after EN rises (project)
+     - ≤ 4 ms
+     - 2.368, 2.329 ms
+     - 3.023 ms
+     - ss_hot, 5 mA
+     - 0.977 ms
+     - E
+     - met
+   * - enable_settle_off: the same, NCEN off (project)
+     - ≤ 50 us
+     - 23.89, 24.37 us
+     - 37.45 us
+     - ss_hot, 5 mA
+     - 12.55 us
+     - E
+     - met
+   * - bg_start_peak: highest VREF during the VIN ramp (project)
+     - ≤ 0.63 V
+     - 0.5982, 0.6106 V
+     - 0.6190 V
+     - ff_hot, 1 ms ramp
+     - 11.0 mV
+     - E
+     - met
+   * - model_cut: the model's own cut at 10 kHz, 0.1 mA (project)
+     - ≥ 15 dB
+     - 29.84 dB
+     - 27.36 dB
+     - ff_hot
+     - 12.36 dB
+     - M
+     - met
+
+A bandgap start-up of 0 us means that VREF was already inside its 1 % window
+when the 1 ms ramp ended. The two stretch rows are printed and gate nothing.
+The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt.
+
+The drawn core also has a row of its own, run on its extraction alone by
+``signoff run signoff/core.toml`` in the same CI run (SIGNOFF PASS, with
+DRC and LVS clean on all four drawn cells): GATE's response to VREF at 10 kHz
+with NCEN off over NCEN on is 29.8 dB at tt and 27.4 dB at ff_hot (0.1 mA),
+against at least 20 dB. Over 300 mismatch samples at tt the cut has a mean of
+29.59 dB, a sigma of 1.10 dB and a worst sample of 24.22 dB at 0.1 mA
+(``make mismatch``, recorded in doc/mismatch.rst).
+
+From bipolar microfarads to SKY130
+----------------------------------
+
+The technique is the integrating form of "Self-compensation of reference noise
+in continuous voltage regulators" (Fig. 2a). There, the noise cancels because
+the input transistors of the regulating element have equal h11, and the
+correcting capacitor C1 runs from 500 pF to 100 uF in the simulations of
+Fig. 3. With C1 = 4.5 uF (Fig. 4) the output noise
+is 1.66 times below the reference's at 100 Hz and 76.6 times below at 10 kHz.
+
+Chotra makes two changes. First, the match is the gm of two identical PMOS pairs
+at equal tail current, drawn side by side and mirrored in one common-centroid
+row each. The two pairs put the same noise on VOUT (103.8 and 103.5 nV/rtHz at
+10 kHz, in the budget below). The mismatch rows show how well the match holds,
+with the cut at 26.1 dB or more over 30 samples. Second, the filter is on the
+chip, 16 Mohm of res_xhigh_po against 30 pF of MIM, which puts the corner near
+330 Hz instead of a few hertz.
+
+The cost in cut is that the compensation acts only above the RC corner. The
+table gives the bandgap's noise at VOUT from signoff sim noise, tt, 2026-12-24
+(core extracted, bandgap and output on the schematic, see "Noise budget").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Frequency
+     - NCEN off
+     - NCEN on
+     - Cut
+     - Ratio
+   * - 100 Hz
+     - 5267 nV/rtHz
+     - 4997 nV/rtHz
+     - 0.46 dB
+     - 1.05
+   * - 330 Hz
+     - 3143 nV/rtHz
+     - 2157 nV/rtHz
+     - 3.27 dB
+     - 1.46
+   * - 1 kHz
+     - 2150 nV/rtHz
+     - 642 nV/rtHz
+     - 10.5 dB
+     - 3.35
+   * - 10 kHz
+     - 1506 nV/rtHz
+     - 46.4 nV/rtHz
+     - 30.2 dB
+     - 32.5
+   * - 100 kHz
+     - 1365 nV/rtHz
+     - 16.7 nV/rtHz
+     - 38.2 dB
+     - 81.5
+
+The table is at 0.1 mA, and the 5 mA figures differ by less than 0.5 dB.
+Integrated at 0.1 mA, the bandgap gives 59.6 uVrms from 100 to 330 Hz with NCEN
+off and still 50.4 uVrms with NCEN on, while from 330 Hz to 100 kHz it falls
+from 481.6 uVrms to 36.2 uVrms. From 100 to 330 Hz the bandgap alone gives 87 %
+of the output noise power with NCEN on, and this is why the output noise misses
+its 60 uVrms stretch figure.
+
+The cost in area is the filter. The drawn chotra_rcfilter cell measures
+175.4 × 124.3 um (21,800 um²), 42 % of the core's 52,100 um², and its 30 MIM
+units take 14,800 um² of it, while the 22 resistor segments take a strip of
+about 20 × 103 um. The corner scales as 1/RC, so moving it a decade lower, to
+33 Hz, would need about ten times the filter (some 0.2 mm², four times the
+present core), and the paper's microfarads are far out of reach on the chip.
+The areas are those of build/gds/chotra_rcfilter.gds and chotra_core.gds at
+revision be1d58d, measured with klayout.db and reported by the core's sign-off
+run.
+
+The res_xhigh_po resistor in ngspice
+------------------------------------
+
+The body of res_xhigh_po makes no thermal noise in ngspice, so .noise leaves
+the filter's 16 Mohm out. The noise bench adds it by hand: a current source is
+placed across the resistor (between VREF and VRC), an ac run gives VOUT per
+ampere of it, and measure/noise.py multiplies that transfer by the resistor's
+noise current, sqrt(4kT/R) with R = 16 Mohm at the corner's temperature, and
+adds the power to ngspice's output spectrum before it integrates the band. At
+VOUT the term is 32.1 nV/rtHz at 10 kHz at tt and 38.5 to 38.6 nV/rtHz at
+ff_hot, and 20.4 uVrms of the 89.3 uVrms in the band at tt (5 % of the noise
+power). Note that the hand term keeps R at 16 Mohm at every corner. The noise
+current goes as 1/sqrt(R), so the low-resistance corner, 15 % below nominal,
+would raise it by about 8 %.
+
+ngspice also drops the resistor's temperature coefficient (about
+−2.5e-3/K), so the simulated RC corner does not move with temperature. The
+following figures are estimated by hand and were not simulated. At ff_hot the
+kit's low sheet resistance (15 % below nominal) and low MIM capacitance (about
+11 % below) give a corner near 440 Hz in simulation. On silicon the resistor is
+about 11 % lower again at 70 C than at 27 C, which puts the corner near 490 Hz. The cut at 10 kHz goes roughly as
+20·log10(10 kHz / f_corner) (29.6 dB for 332 Hz, against 30.2 dB measured at
+tt), so the ff_hot cut of 27.7 dB would lose about 1 dB, to roughly 26.7 dB,
+and the band in which the bandgap's noise passes widens by the same 12 %. At
+0 C the resistor is about 7 % higher, so the NCEN-on start-up, which takes
+about 4.6 RC time constants, would lengthen at ss_cold from 3.02 ms to roughly
+3.2 ms against its 4 ms.
+
+Noise budget
+------------
+
+The budget splits the NCEN-on output noise of the noise bench by block. It
+comes from signoff sim noise, tt, 2026-12-24
+(``signoff sim signoff/chotra.toml noise --corner tt --samples 0``, core
+extracted, bandgap and output on the schematic), whose cut and band figures
+equal those of the whole sign-off run. Each run folder was split by
+measure/budget.py::
+
+   python3 -m measure.budget --noise noise_on.txt --rc-ac rc_transfer.txt \
+       --rc-ohms 16e6 --temp-c 27 --netlist cells.spice --subckt chotra_core \
+       --block bandgap=xdut.xbg --block du1=xdut.xcore:xdu1_ \
+       --block du2=xdut.xcore:xdu2_ --block summer=xdut.xcore:xsum_ \
+       --block output=xdut.xout
+
+Extraction renumbers the core's devices (X0, X1 ...) but keeps the names of
+its inner nets, so a device of the extracted core is counted in DU1, DU2 or
+the summer when one of its terminals is on a net whose name starts with
+xdu1\_, xdu2\_ or xsum\_. No device touches two such nets. The devices on none
+of them (the filter's contact resistances and a few summer bias resistors
+between unnamed nets), with the testbench's source resistors, are listed as
+other. The schematic run of the same bench
+(``signoff sim signoff/chotra.toml noise --corner tt --samples 0 --schematic``),
+split by instance path (xdut.xcore.xdu1 and so on), gives DU1, DU2 and the
+summer within 3 % of the split below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Block
+     - 0.1 mA, nV/rtHz at 10 kHz
+     - 0.1 mA, uVrms 100 Hz to 100 kHz
+     - 5 mA, nV/rtHz at 10 kHz
+     - 5 mA, uVrms 100 Hz to 100 kHz
+   * - bandgap (xdut.xbg)
+     - 46.4
+     - 62.1
+     - 46.1
+     - 62.7
+   * - DU1 (xdut.xcore, nets xdu1\_)
+     - 103.8
+     - 28.0
+     - 103.8
+     - 28.0
+   * - DU2 (xdut.xcore, nets xdu2\_)
+     - 103.5
+     - 28.0
+     - 103.8
+     - 28.0
+   * - summer (xdut.xcore, nets xsum\_)
+     - 154.9
+     - 44.0
+     - 155.0
+     - 44.0
+   * - output stage (xdut.xout)
+     - 44.6
+     - 14.1
+     - 44.6
+     - 14.1
+   * - RC resistor (by hand)
+     - 32.1
+     - 20.4
+     - 32.2
+     - 20.4
+   * - other
+     - 0.6
+     - 0.5
+     - 0.6
+     - 0.5
+   * - total
+     - 225.0
+     - 89.3
+     - 225.2
+     - 89.8
+
+The contributions add in power. At 10 kHz the summer leads, followed by the two
+pairs, while in the band the bandgap leads with 48 % of the power, most of it
+below the RC corner. The summer gives 24 %, DU1 and DU2 10 % each, the RC
+resistor 5 % and the output stage (mostly the divider) 2.5 %.
+
+Open items and missed stretch rows
+----------------------------------
+
+These are the items of signoff/pending, each with its figure from the whole
+sign-off run of 2026-12-24 or from the run that the item names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Item
+     - Figure
+     - Cause
+   * - noise_uvrms (stretch)
+     - 93.70 uVrms at ff_hot, 5 mA (85.31 to 93.70 over the corners, 89.31 at
+       tt), against 60
+     - The bandgap's own noise (1.5 uV/rtHz at VOUT at 10 kHz with NCEN off)
+       passes below the 330 Hz corner, where the compensation cannot act. It
+       gives 48 % of the noise power in the band and the summer another 24 %
+       (see "Noise budget"). The RC resistor adds 32 to 39 nV/rtHz at VOUT by
+       hand.
+   * - psrr_1m (stretch)
+     - 14.53 dB at ss_hot, 0.1 mA (14.53 to 20.50 over the corners, 16.24 at
+       tt), against 30
+     - The 1.6 pF VIN-to-FA feedforward that holds the line square wave costs
+       3.6 dB here (14.3 dB with it and 17.9 dB with 1.2 pF at ss_hot, on the
+       schematic). The extraction costs almost nothing more.
+   * - crossing_vin_square
+     - 20.1 mV pp at 5 mA at ff, 70 C, 1.62 V and at sf, 0 C, 1.62 V, against
+       20 (make crossings)
+     - No single feedforward value holds both this fast low-supply crossing,
+       which wants more lift, and ff_hot at 1.98 V, which wants less. The four
+       locked corners are met (17.4 mV at worst).
+   * - ci_time
+     - 49 to 52 minutes of wall time for one CI run before the model bench was
+       added (two runs), against the 30 minutes aimed at
+     - Operating points that converge only by the pseudo-transient fallback
+       (review case L5) and the bandgap's 1 ms start-up ramps at ff_hot and
+       ss_hot. A coarser fallback step moved the bandgap's operating point and
+       was withdrawn.
+
+Model
+-----
+
+model/chotra.va is a Verilog-A model of the small-signal regulator, compiled by
+OpenVAF. It holds the reference with its white and flicker noise and its ripple
+from VIN, the RC copy with the resistor's thermal noise, DU1 and DU2 as
+transconductances with the couplings of their gates to VREF and VIN (each pair's
+common source follows its inputs), the folding nodes, the NMOS cascode, the PMOS
+mirror with its lag, GATE with its damping network, the pass device (gm, gds,
+Cgs, Cgd), Cc, the VIN feedforward into FA, the divider with its capacitor and
+the 200 pF load. The amplifier's own noise is one current into FA. NCEN is a
+model parameter that sets DU2's gm to zero. The model is small-signal only, so
+it says nothing about start-up, slewing or large steps.
+
+The bench ``model`` of signoff/chotra.toml fits the model at each corner at
+0.1 mA. It wires the three blocks by hand (the core extracted, the bandgap and
+the output stage on the schematic) with a series source in VREF and in VFB. It
+drives VIN, VREF and VFB and injects current into VRC, FA, FB, GATE, VOUT and
+DU1's input, one at a time, and reads the nine responses at VIN, VREF, VRC, FA,
+FB, GATE, VOUT and both sides of VFB. These are ports or labelled nets, so the
+same bench runs on the extraction. A linear fit of Kirchhoff's law at every
+net gives the start. A Levenberg-Marquardt fit of the responses themselves,
+weighted towards the nets that the figures read and pulled lightly towards the
+design values, gives the rest. The RC filter, the divider and the load keep
+their linear-fit values, because Kirchhoff's law sets them exactly. DU2's gm is
+then fitted once more against DU1's, as VOUT per volt at VRC in the closed
+regulator, because a residual near 0.03 needs the ratio to better than 1 %. The
+reference's noise is fitted to the bandgap's own .noise at VREF, the
+amplifier's to the rest of the transistors' noise at VOUT. The model then runs
+in ngspice, and the bench compares its noise gain at 10 kHz with the ratio of
+the bandgap's noise at VOUT to its noise at VREF in the transistors' .noise.
+The bench fails if a simulation fails, if the fit misses the responses by more
+than 20 dB RMS, or if the Verilog-A model and the fitted network in Python differ
+by more than 0.05 dB.
+
+The figures below are from ``signoff sim signoff/chotra.toml model`` at the
+four corners on 2026-12-24 (source M, fitted to the core extraction with the
+bandgap and output on the schematic). Gains are VOUT per volt of reference
+noise at 10 kHz, with PSRR and the outer loop at 0.1 mA and NCEN on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure, transistors / model
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Noise gain, NCEN on (dB)
+     - −24.18 / −23.82
+     - −26.46 / −26.10
+     - −26.37 / −25.90
+     - −21.62 / −21.34
+   * - Noise gain, NCEN off (dB)
+     - 6.05 / 6.02
+     - 6.05 / 6.02
+     - 6.05 / 6.02
+     - 6.06 / 6.02
+   * - err_db, the larger difference (dB)
+     - 0.36
+     - 0.35
+     - 0.47
+     - 0.28
+   * - Cut (dB)
+     - 30.23 / 29.84
+     - 32.50 / 32.12
+     - 32.42 / 31.92
+     - 27.68 / 27.36
+   * - PSRR at 1 kHz (dB)
+     - 64.0 / 65.2
+     - 61.3 / 62.4
+     - 65.0 / 62.7
+     - 66.0 / 63.7
+   * - PSRR at 100 kHz (dB)
+     - 35.6 / 36.3
+     - 34.2 / 35.0
+     - 33.1 / 33.8
+     - 38.3 / 39.2
+   * - PSRR at 1 MHz (dB)
+     - 16.2 / 16.2
+     - 16.0 / 15.7
+     - 14.5 / 14.4
+     - 18.0 / 18.2
+   * - Loop crossover (MHz)
+     - 1.456 / 1.456
+     - 1.304 / 1.301
+     - 1.203 / 1.224
+     - 1.576 / 1.575
+   * - Phase margin (degrees)
+     - 59.9 / 60.2
+     - 66.8 / 70.6
+     - 62.2 / 65.1
+     - 51.7 / 52.9
+   * - Fit residual, RMS over the responses (dB)
+     - 1.6
+     - 2.1
+     - 1.4
+     - 1.7
+
+The model meets model_err with at least 1.5 dB to spare at every corner, and its
+own cut (row model_cut, at least 15 dB) is 27.36 dB at worst (ff_hot). Beyond
+the judged figure it can be trusted for PSRR to about 2.5 dB at 1 kHz and 1 dB
+from 100 kHz to 1 MHz, for the loop's crossover to 2 %, and for the phase
+margin to within 4 degrees, on the optimistic side. The fitted parameters are
+effective values. Most sit near their design values at tt (gm1 87.9 uS, gm2 84.5
+uS, Cc 3.61 pF, the feedforward 2.49 pF with its wiring, the load 199.5 pF, the
+pass device's gm 1.66 mS), but the mirror's lag is absorbed into FB's capacitance
+(6.2 pF) and FA's own capacitance comes out slightly negative (−0.23 pF), so
+the parameters should not be read as device values.
+
+Above about 50 kHz the transistors' noise gain (the ratio of the bandgap's noise
+at VOUT to its noise at VREF) rises towards 0 dB in the curves, while the model
+stays near −36 dB. That part of the bandgap's noise reaches VOUT through VBP
+and the bias of the pairs and the summer, which the model leaves out. VOUT's
+response to a voltage on VREF alone, from the same bench at tt, stays between
+−34 and −36 dB up to 1 MHz, as in the model. At 10 kHz the VREF path dominates, so the judged
+figure is not affected.
+
+The planted DU2 input swap (tests/faults/du2_inputs_swapped.patch) is fitted
+like any other netlist, so the model follows the transistors and model_err is
+met, but the model's own cut drops to −5.99 dB at tt, −5.95 dB at ss_cold and
+−5.97 dB at ff_hot (transistors −5.95, −5.91 dB at tt and ff_hot), so the fault
+fails model_cut. These runs were made by ``signoff sim`` on a patched copy at
+tt, ss_cold and ff_hot on 2026-12-24, and the whole sign-off run repeats them at
+every corner.
+
+Curves
+------
+
+``make curves`` draws these plots with doc/curves.py from the model bench at the
+four corners and the transistor benches (signoff sim, 2026-12-24). The
+transistor curves of the first four plots are the same bench's responses at tt.
+
+.. image:: curve_noise_gain.png
+   :alt: bandgap noise gain with NCEN on and off, model at four corners and transistors at tt
+
+.. image:: curve_output_noise.png
+   :alt: output noise density with NCEN on
+
+.. image:: curve_psrr.png
+   :alt: PSRR from VIN to VOUT
+
+.. image:: curve_loop.png
+   :alt: outer loop gain and phase
+
+.. image:: curve_startup.png
+   :alt: VOUT start-up with NCEN on and off
+
+.. image:: curve_transients.png
+   :alt: line square wave at ff_hot and load step at ss_hot
+
+The transistor noise density includes the RC resistor's thermal noise added by
+hand, and the model carries it in its own resistor. The start-up and transient
+plots are from the benches startup and startup_off (tt and ss_hot), linestep
+(ff_hot, 5 mA) and loadstep (ss_hot), the worst corners of their rows.
+
+NCEN toggle
+-----------
+
+NCEN is a static pin, to be set before EN rises. A change while the regulator
+runs switches DU2's tail in nanoseconds, and the switching couples into DU2's
+inputs and VREF. The bench benches/ncen_toggle.sp (``make ncen-toggle``, at the
+four corners and both loads on 2026-12-24, source E) measured these excursions,
+relative to VOUT just before each edge:
+
+- NCEN falling: VOUT dips 61 to 84 mV and is back within 1 % in about 1 us. It
+  then sits 4 to 6 mV lower, because DU2's offset no longer acts.
+- NCEN rising: VOUT dips 21 to 107 mV and then overshoots by 114 to 154 mV
+  (ff_hot, 5 mA at worst). The rising edge leaves VRC 8 to 10 mV high, which only
+  the filter's 16 Mohm can discharge, so VOUT takes 413 to 450 us to return
+  within 1 %.
+
+doc/ncen_toggle.rst has every corner and load.
+
+Loads below 0.1 mA
+------------------
+
+The minimum load is 0.1 mA. Below it the pass device's transconductance and
+with it the loop's bandwidth fall, but VOUT keeps its DC level. The bench
+benches/light_load.sp (``make light-load``, four corners on 2026-12-24, source
+E) measured VOUT within 1.5 mV of its 0.1 mA value with no load, 1 uA and
+10 uA. A step from no load to 0.1 mA in 100 ns dips VOUT by 48 to 59 mV (ss_hot
+at worst), about three times the dip of the specified 0.5 to 3 mA step, and
+VOUT is back within 1 % in 0.4 us. Removing the load again lifts VOUT by 32 to
+40 mV, and VOUT rings at about 0.5 MHz and settles within 1 % in 2.6 us at
+worst. doc/light_load.rst has every corner.
+
+Logic
+-----
+
+The specification's logic items (a self-checking bench, a reset test in
+Icarus, the OpenROAD flow and a logic fault) do not apply to Chotra. EN and
+NCEN are static pins, decoded by a few transistor inverters inside the blocks
+that use them, and the IP holds no clocked or synthesised logic. The sign-off
+configuration records the same reason.
+
+Layout
+------
+
+The core (DU1, DU2, the RC filter and the summer) is drawn by klayout.db scripts
+in layout/ and measures 254.2 × 205.0 um (0.052 mm²). DU1 and DU2 sit side by
+side, mirrored about the line between them, each pair in one common-centroid row
+in its own n-well, to the right of the RC filter. The filter's MIM array and
+resistor strip take the upper left, and the summer with Cc, the damped gate
+capacitor and the feedforward capacitor runs along the bottom. The bandgap and
+the output stage are not drawn and are simulated from their schematics.
+
+.. image:: chotra_core.png
+   :alt: layout of chotra_core

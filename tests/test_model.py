@@ -1,0 +1,179 @@
+"""The model's network, its fit to measured responses and the bench's own arithmetic."""
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import write_wrdata
+from measure import MeasureError
+from model import bench, network
+
+FREQUENCY = np.logspace(1, 7, 31)
+
+
+def design(**changes):
+    values = dict(network.GUESS)
+    values.update(tau_mirror=5e-9, tau_damp=8e-9)
+    values.update(changes)
+    return values
+
+
+def synthetic(values):
+    """The nine excitations of the model bench, answered by the network itself."""
+    found = []
+    ones = np.ones(len(FREQUENCY), dtype=complex)
+    for source, net in bench.EXCITATIONS:
+        vin = ones if source == "Vsup" else 1e-4 * ones
+        vref = ones if source == "Vref" else 1e-3 * ones
+        experiment = {"vin": vin, "vref": vref, "inject": {net: ones} if net else {}, "source": source}
+        if source == "Vfb":
+            # DU1's input held 1 V above the divider
+            experiment.update(fbi=ones, fbo=0 * ones)
+        answer = network.predict(values, FREQUENCY, experiment)
+        experiment.update({name: answer[name] for name in network.NODES})
+        # the series source carries what leaves FBI through DU1's input
+        s = 2j * np.pi * FREQUENCY
+        leaving = values["c_in1"] * s * answer["fbi"] + values["c_fbx"] * s * (answer["fbi"] - answer["vref"]) \
+            + values["c_fbin"] * s * (answer["fbi"] - answer["vin"])
+        experiment["ifb"] = experiment["inject"].get("fbi", 0) - leaving
+        found.append(experiment)
+    return found
+
+
+def test_rc_copy_corner():
+    # only the RC copy: VRC / VREF = 1 / (1 + s R C), -3 dB and -45 degrees at the corner
+    values = {name: 0.0 for name in network.PARAMETERS}
+    values.update(g_rc=1 / 16e6, c_rc=30e-12, tau_mirror=1e-9, tau_damp=1e-9, g_fa=1, g_fb=1,
+                  g_up=1, g_div_low=1, g_load=1, gm_pass=0, c_load=0)
+    corner = 1 / (2 * math.pi * 16e6 * 30e-12)
+    answer = network.solve(values, [corner / 10, corner, corner * 10], {"vin": 0, "vref": 1})
+    assert abs(answer["vrc"][1]) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert math.degrees(np.angle(answer["vrc"][1])) == pytest.approx(-45, abs=1e-6)
+    assert abs(answer["vrc"][2]) == pytest.approx(1 / math.sqrt(101), rel=1e-6)
+
+
+def test_closed_loop_gain_is_the_divider():
+    # a healthy loop at 10 Hz: VOUT = VREF (1 + upper / lower), 2 with equal halves and 3 with the lower one halved
+    values = design(gm2=0.0)
+    answer = network.solve(values, [10.0], {"vin": 0, "vref": 1})
+    assert abs(answer["vout"][0]) == pytest.approx(2.0, rel=1e-3)
+    halved = network.solve(design(gm2=0.0, g_div_low=2 * network.GUESS["g_div_low"]), [10.0], {"vin": 0, "vref": 1})
+    assert abs(halved["vout"][0]) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_linear_fit_recovers_the_network():
+    # parameters away from the design guesses, so a fit that returns its start fails
+    truth = design(gm1=2 * network.GUESS["gm1"], gm2=1.8 * network.GUESS["gm2"], c_c=2.5e-12,
+                   gm_pass=0.5 * network.GUESS["gm_pass"], c_rc=40e-12)
+    values, residual = network.fit_linear(synthetic(truth), FREQUENCY, truth["tau_mirror"], truth["tau_damp"],
+                                          ridge=1e-9)
+    assert residual < 1e-6
+    for name in ("gm1", "gm2", "c_c", "gm_pass", "c_rc", "g_rc", "a_mir", "gm_ca"):
+        assert values[name] == pytest.approx(truth[name], rel=1e-3), name
+
+
+def test_lag_times_found_on_the_grid():
+    truth = design(tau_mirror=1e-8, tau_damp=1e-9)
+    grid = np.array([1e-9, 1e-8, 1e-7])
+    values, _ = network.fit(synthetic(truth), FREQUENCY, grid, grid)
+    assert values["tau_mirror"] == pytest.approx(1e-8)
+    assert values["tau_damp"] == pytest.approx(1e-9)
+
+
+def test_ratio_in_situ_finds_the_share_and_its_sign():
+    frequency = np.logspace(3, 5, 21)
+    for share in (0.9, -0.9):
+        truth = design(gm2=share * network.GUESS["gm1"])
+        ones = np.ones(len(frequency))
+        answer = network.solve(truth, frequency, {"vin": 1e-4 * ones, "vref": 1e-3 * ones}, {"vrc": ones})
+        measured = dict(answer, vin=1e-4 * ones, vref=1e-3 * ones)
+        start = design(gm2=network.GUESS["gm1"])
+        found = bench.ratio_in_situ(start, frequency, measured, band=(2e3, 20e3))
+        assert found == pytest.approx(share * network.GUESS["gm1"], rel=1e-6)
+
+
+def test_cut_follows_the_share():
+    # DU2's share near DU1's cancels the reference; swapped inputs add to it
+    spot = [1e4]
+    gains = {}
+    for label, share in (("matched", 1.0), ("off", 0.0), ("swapped", -1.0)):
+        answer = network.solve(design(gm2=share * network.GUESS["gm1"]), spot, {"vin": 0, "vref": 1})
+        gains[label] = abs(answer["vout"][0])
+    assert 20 * math.log10(gains["off"] / gains["matched"]) > 15
+    assert 20 * math.log10(gains["off"] / gains["swapped"]) < 0
+
+
+def test_power_law_fit():
+    frequency = np.logspace(0, 6, 61)
+    white, flicker = bench.fit_power_law(frequency, 4e-16 + 2e-13 / frequency, (10, 1e5))
+    assert white == pytest.approx(4e-16, rel=1e-6)
+    assert flicker == pytest.approx(2e-13, rel=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.fit_power_law(frequency, np.zeros_like(frequency), (10, 1e5))
+
+
+def test_agreement_takes_the_larger_difference_in_either_order():
+    transistors = {"on": 10 ** (-24 / 20), "off": 2.0}
+    errors, worst = bench.agreement({"on": 10 ** (-22.5 / 20), "off": 2.0 * 10 ** (0.3 / 20)}, transistors)
+    assert errors["on"] == pytest.approx(1.5)
+    assert worst == pytest.approx(1.5)
+    errors, worst = bench.agreement({"on": 10 ** (-24.2 / 20), "off": 2.0 * 10 ** (-1.1 / 20)}, transistors)
+    assert errors["off"] == pytest.approx(1.1)
+    assert worst == pytest.approx(1.1)
+
+
+def test_operating_point_and_reference_checks(tmp_path):
+    good = tmp_path / "op.txt"
+    good.write_text("vout = 1.2e+00\nvref = 6.0e-01\nxcore.vrc = 6.0e-01\nm.xbg.xm1.m#body = 1.8\n@m.x[id] = 1e-6\n")
+    point = bench.operating_point(good)
+    assert point["vout"] == 1.2 and "m.xbg.xm1.m#body" not in point
+    assert ".nodeset v(vout)=1.2" in bench.nodesets(point)
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("vout = 1.2\nvref = nonsense\n")
+    with pytest.raises(ValueError):
+        bench.operating_point(garbled)
+    missing = tmp_path / "missing.txt"
+    missing.write_text("vin = 1.8\n")
+    with pytest.raises(bench.BenchError):
+        bench.operating_point(missing)
+
+    bench.check_reference(0.6, 0.6005, "test")
+    with pytest.raises(bench.BenchError):
+        bench.check_reference(0.6, 0.595, "test")
+    with pytest.raises(bench.BenchError):
+        bench.check_reference(300.0, 300.0, "test")
+
+
+def test_missing_or_garbled_responses_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.experiments(tmp_path)
+
+    ones = np.ones(5, dtype=complex)
+    vectors = {name: ones for name, _ in bench.PROBES}
+    for source, _ in bench.EXCITATIONS:
+        write_wrdata(tmp_path / f"ac_{source.lower()}.txt", "frequency", np.logspace(1, 5, 5), vectors)
+    frequency, found = bench.experiments(tmp_path)
+    assert len(found) == len(bench.EXCITATIONS) and len(frequency) == 5
+
+    broken = tmp_path / "ac_irc.txt"
+    broken.write_text(broken.read_text().replace("1.0000000000e+00", "one", 1))
+    with pytest.raises(MeasureError):
+        bench.experiments(tmp_path)
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main([]) == 1
+    assert "run it under signoff" in capsys.readouterr().err
+
+
+def test_ripple_fit():
+    frequency = np.logspace(0, 5, 51)
+    s = 2j * np.pi * frequency
+    ripple = (8e-5 + s * 1e-7) / (1 + s * 1e-6)
+    found = bench.fit_ripple(frequency, {"vref": ripple, "vin": np.ones_like(s)})
+    assert found["psr0"] == pytest.approx(8e-5, rel=1e-6)
+    assert found["psr1"] == pytest.approx(1e-7, rel=1e-6)
+    assert found["tau_ref"] == pytest.approx(1e-6, rel=1e-6)

@@ -95,7 +95,7 @@ use 30 fixed-seed samples at tt. NCEN is on unless a row says otherwise.
 | Quiescent current at 0.1 mA | ≤ 120 uA (tt) | 93.0 uA | | met |
 | Output noise, 100 Hz to 100 kHz (stretch) | ≤ 60 uVrms | 89.3 uVrms, 89.8 uVrms | 93.7 uVrms ff_hot 5 mA | missed |
 | PSRR at 1 MHz (stretch) | ≥ 30 dB | 16.2 dB, 18.5 dB | 14.5 dB ss_hot 0.1 mA | missed |
-| Model against transistors | ≤ 2 dB | | | not built, pending |
+| Model against transistors, noise gain at 10 kHz, NCEN on and off | ≤ 2 dB | 0.36 dB | 0.47 dB ss_hot | met |
 
 The project's own rows, from the same run:
 
@@ -108,6 +108,7 @@ The project's own rows, from the same run:
 | Settling after EN rises, NCEN on | ≤ 4 ms | 2.37 ms | 3.02 ms ss_hot 5 mA | met |
 | Settling after EN rises, NCEN off | ≤ 50 us | 24.4 us | 37.5 us ss_hot 5 mA | met |
 | VREF peak during the VIN ramp | ≤ 0.63 V | 0.611 V | 0.619 V ff_hot 1 ms ramp | met |
+| The model's own bandgap noise cut at 10 kHz, 0.1 mA | ≥ 15 dB | 29.8 dB | 27.4 dB ff_hot | met |
 
 The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt, and
 its gain at 100 kHz is 23.7 dB at tt and 21.3 dB at ss_hot, 5 mA.
@@ -115,6 +116,10 @@ its gain at 100 kHz is 23.7 dB at tt and 21.3 dB at ss_hot, 5 mA.
 to its own cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at
 least 20 dB: 29.8 dB at tt and 27.4 dB at ff_hot, 0.1 mA, on the extraction
 alone.
+
+The two model rows come from `signoff sim signoff/chotra.toml model` at the four
+corners on 2026-12-24 (same revision and netlists), which the final whole run
+repeats.
 
 Settling times count from the start of the 10 us VIN ramp or the EN edge for
 VOUT and from the end of the ramp for VREF. They are printed only when the final
@@ -130,6 +135,23 @@ Runs outside CI: the range crossings that the lock does not hold are in
 doc/crossings.rst, 300 mismatch samples in doc/mismatch.rst. Open items, each with
 its reason, are in signoff/pending, which CI prints.
 
+## Model
+
+model/chotra.va is a Verilog-A model (OpenVAF, `make osdi`) of the small-signal
+regulator: the reference with its white and flicker noise and its ripple from
+VIN, the RC copy with the resistor's thermal noise, DU1 and DU2 as gm with their
+input couplings, the folding nodes, the cascode and the PMOS mirror with its lag,
+the damped GATE, the pass device, Cc, the VIN feedforward, the divider and the
+200 pF load. NCEN is a model parameter. The bench `model` fits it at each corner.
+It builds the regulator from its three blocks (the core extracted), drives VIN,
+VREF and VFB and injects current into VRC, FA, FB, GATE, VOUT and VFB, fits the
+network to the responses at those nets (a linear fit of Kirchhoff's law at each
+net, then a Levenberg-Marquardt fit of the responses), and takes DU2's gm against
+DU1's from VOUT's answer to the current into VRC. It then runs the model in
+ngspice and compares its noise gain at 10 kHz with the transistors' .noise
+(model_err), and prints the model's own cut and its PSRR and loop figures beside
+the transistors'. doc/datasheet.rst gives the figures and the curves.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the locked
@@ -140,19 +162,29 @@ on the whole regulator with the drawn core extracted. signoff/core.toml checks
 the four drawn cells in DRC (KLayout and Magic) and LVS (netgen) and holds the
 core's own cancellation row on its extraction.
 
+The specification's logic items (a self-checking bench, a reset test in Icarus,
+the OpenROAD flow and a logic fault) do not apply to Chotra, because EN and
+NCEN are static pins decoded by transistor inverters and the IP holds no
+clocked or synthesised logic.
+
 | Command | What it does |
 |---|---|
 | `make gds` | draws the core into build/gds/ |
+| `make osdi` | compiles the Verilog-A model into build/model/ |
 | `make sim` | runs the main benches at tt through `signoff sim`, printing their figures |
 | `make test` | runs the measurement tests, draws the core and runs `signoff run` on both configurations, as CI does |
 | `make headroom` | DU tail headroom at the 1.59 V trough, on the schematic (not in CI) |
 | `make crossings` | each block's shortest bench at the range crossings that the lock does not hold (not in CI, see doc/crossings.rst) |
 | `make mismatch` | dcreg and noise over 300 mismatch samples at tt (not in CI, see doc/mismatch.rst) |
 | `make vbp-noise` | the noise bench at tt with and without the VBP capacitor (not in CI, see doc/vbp_noise.rst) |
+| `make curves` | draws the datasheet's curves in doc/ from the model at every corner and the transistor benches (not in CI) |
+| `make budget` | the output noise by block at tt (not in CI) |
+| `make ncen-toggle`, `make light-load` | NCEN toggled while regulating and loads below 0.1 mA at the four corners (not in CI, see doc/ncen_toggle.rst and doc/light_load.rst) |
 
 The benches need ngspice 45 and the SKY130 kit at $PDK_ROOT, the layout needs
-Magic, netgen and the klayout Python package. The measurement scripts (measure/)
-need Python 3 with numpy, and their tests need pytest.
+Magic, netgen and the klayout Python package, the model OpenVAF. The measurement
+scripts (measure/) and the model's fit (model/) need Python 3 with numpy, their
+tests need pytest, and the curves need matplotlib.
 
 ## Files
 
@@ -161,7 +193,8 @@ need Python 3 with numpy, and their tests need pytest.
 | ip/ | the circuits, one block a file |
 | layout/ | the klayout.db scripts of the drawn cells |
 | benches/ | ngspice testbenches, and benches/records.toml for the runs recorded outside CI |
-| measure/ | settling, loop margin, noise and mismatch statistics run after the benches |
+| measure/ | settling, loop margin, noise, noise budget and mismatch statistics run after the benches |
+| model/ | the Verilog-A model, its network in Python, the fit and the model bench |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | the design review, the design failures and the recorded runs |
+| doc/ | the datasheet and its curves (doc/curves.py draws them), the design review, the design failures and the recorded runs |
