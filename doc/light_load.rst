@@ -18,7 +18,10 @@ judged on the samples before the release only.
 
 The runs were made on 2026-12-24 with
 `signoff sim benches/records.toml light_load --corner CORNER` at the four
-locked corners (core extracted, bandgap and output on the schematic).
+locked corners (core extracted, bandgap and output on the schematic). The deck
+limits the time step to 20 ns, because a 0.1 us limit read the step's dip 3 mV
+low (44.6 mV at tt). The same netlist at tt with a 5 ns limit, run once by hand,
+moved no figure by more than about 0.1 mV or 0.01 us.
 
 DC level
 --------
