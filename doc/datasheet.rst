@@ -129,12 +129,13 @@ recorded in doc/crossings.rst.
 Results
 -------
 
-Every transistor figure in the table comes from the whole sign-off run of
-2026-12-24 (revision be1d58d, fresh clone, as CI). It ended in SIGNOFF OPEN, with
-25 of the 26 binding rows met, model_err not yet built, both stretch rows missed
-and both planted faults caught. The circuits, layout and benches of those rows
-have not changed since, and the model rows come from the model bench (source M
-below). The Source column names the netlist of each row:
+Every figure in the table comes from the whole sign-off run of 2026-12-24 at
+revision 774b2d9, run in a fresh clone as CI runs it. It ended in SIGNOFF PASS,
+with all 27 binding rows met (model_err among them), both stretch rows missed
+and all three planted faults caught. Every transistor figure equals that of the
+earlier whole run at revision be1d58d, and ``signoff sim`` of the model bench at
+the four corners gave the model rows to the last digit. The Source column names
+the netlist of each row:
 
 - E: core extracted (Magic, with parasitic capacitance), bandgap and output on
   the schematic with estimated wire loads. No row was run with every block
@@ -142,9 +143,7 @@ below). The Source column names the netlist of each row:
 - B: core extracted and bandgap on the schematic, on a testbench that holds the
   bandgap and the core only.
 - M: the Verilog-A model, fitted at each corner to the core extraction with the
-  bandgap and output on the schematic. These two rows come from
-  ``signoff sim signoff/chotra.toml model`` at the four corners on 2026-12-24,
-  on the same netlists (see "Model").
+  bandgap and output on the schematic (see "Model").
 
 Typical is tt at 1.8 V and 27 C. Two typical figures are at 0.1 mA and 5 mA,
 or at the 10 us and 1 ms VIN ramps for the bandgap rows. Worst is the lowest
@@ -632,8 +631,9 @@ sign-off run of 2026-12-24 or from the run that the item names.
        which wants more lift, and ff_hot at 1.98 V, which wants less. The four
        locked corners are met (17.4 mV at worst).
    * - ci_time
-     - 49 to 52 minutes of wall time for one CI run before the model bench was
-       added (two runs), against the 30 minutes aimed at
+     - 50 minutes of wall time and 317 CPU-minutes for one CI run with the model
+       bench (49 to 52 minutes in two runs before it), against the 30 minutes
+       aimed at
      - Operating points that converge only by the pseudo-transient fallback
        (review case L5) and the bandgap's 1 ms start-up ramps at ff_hot and
        ss_hot. A coarser fallback step moved the bandgap's operating point and

@@ -67,8 +67,10 @@ picture below is rendered by layout/core.py.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/chotra.toml` of this
-revision (2026-12-24, SIGNOFF OPEN), in which the drawn core is extracted (Magic,
+Every figure below comes from the whole `signoff run signoff/chotra.toml` of
+2026-12-24 at revision 774b2d9, run in a fresh clone as CI runs it (SIGNOFF PASS,
+27 of 27 rows, faults 3 of 3). Every transistor figure equals that of the earlier
+whole run at be1d58d. In these runs the drawn core is extracted (Magic,
 with parasitic capacitance) and the bandgap and output stage are simulated from
 their schematics with estimated wire loads. signoff reports such a mixed netlist
 as "on the schematic"; no row was run with every block extracted. The typical
@@ -117,9 +119,9 @@ to its own cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at
 least 20 dB: 29.8 dB at tt and 27.4 dB at ff_hot, 0.1 mA, on the extraction
 alone.
 
-The two model rows come from `signoff sim signoff/chotra.toml model` at the four
-corners on 2026-12-24 (same revision and netlists), which the final whole run
-repeats.
+The two model rows are the model bench's (source: the model, fitted to the same
+netlists); `signoff sim signoff/chotra.toml model` at the four corners gave the
+same figures.
 
 Settling times count from the start of the 10 us VIN ramp or the EN edge for
 VOUT and from the end of the ramp for VREF. They are printed only when the final
