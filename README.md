@@ -158,8 +158,10 @@ the transistors'. doc/datasheet.rst gives the figures and the curves.
 
 The project needs the `signoff` command, which judges every row of the locked
 limits (signoff/chotra.limits.toml) at every corner. Only a last line of
-SIGNOFF PASS is signed off. While items remain in signoff/pending, a run ends in
-SIGNOFF OPEN. signoff/chotra.toml holds the locked rows and the project's own,
+SIGNOFF PASS is signed off. A run whose only failures are listed in
+signoff/pending ends in SIGNOFF OPEN. The project's own keys there (missed
+stretch rows, a range crossing, CI time) are printed by CI and gate nothing.
+signoff/chotra.toml holds the locked rows and the project's own,
 on the whole regulator with the drawn core extracted. signoff/core.toml checks
 the four drawn cells in DRC (KLayout and Magic) and LVS (netgen) and holds the
 core's own cancellation row on its extraction.
