@@ -2,6 +2,7 @@
 """Generates the datasheet curves doc/curve_*.png from bench runs. `make curves` reruns the benches and rebuilds them."""
 
 import argparse
+import functools
 import re
 import sys
 import textwrap
@@ -197,31 +198,28 @@ def draw_noise_gain(sources, out, run_label):
     return finish(figure, out / "curve_noise_gain.png", caption)
 
 
-def draw_output_noise(sources, out, run_label):
+def draw_single(column, title, ylabel, what, name, log, sources, out, run_label):
+    """One response of every source on a frequency axis."""
     notes = []
-    figure, axes = start("Output noise density, NCEN on")
-    for source in having(sources, "noise_on_nv", notes):
-        source.plot(axes, "noise_on_nv", label=source.label)
-    axes.set_yscale("log")
+    figure, axes = start(title)
+    for source in having(sources, column, notes):
+        source.plot(axes, column, label=source.label)
+    if log:
+        axes.set_yscale("log")
     axes.legend(fontsize=8)
     frequency_axis(axes)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Output noise (nV/\u221aHz)")
-    caption = model_caption("Output noise density at VOUT with NCEN on.", sources, notes, run_label)
-    return finish(figure, out / "curve_output_noise.png", caption)
+    axes.set_ylabel(ylabel)
+    caption = model_caption(what, sources, notes, run_label)
+    return finish(figure, out / name, caption)
 
 
-def draw_psrr(sources, out, run_label):
-    notes = []
-    figure, axes = start("Power-supply rejection, VIN to VOUT")
-    for source in having(sources, "psrr_db", notes):
-        source.plot(axes, "psrr_db", label=source.label)
-    axes.legend(fontsize=8)
-    frequency_axis(axes)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    caption = model_caption("Power-supply rejection from VIN to VOUT.", sources, notes, run_label)
-    return finish(figure, out / "curve_psrr.png", caption)
+draw_output_noise = functools.partial(
+    draw_single, "noise_on_nv", "Output noise density, NCEN on", "Output noise (nV/\u221aHz)",
+    "Output noise density at VOUT with NCEN on.", "curve_output_noise.png", True)
+draw_psrr = functools.partial(
+    draw_single, "psrr_db", "Power-supply rejection, VIN to VOUT", "PSRR (dB)",
+    "Power-supply rejection from VIN to VOUT.", "curve_psrr.png", False)
 
 
 def draw_loop(sources, out, run_label):

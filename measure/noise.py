@@ -75,8 +75,8 @@ def _sweep(data, path):
     return frequency
 
 
-def block_density(data, prefix, at, path="noise data"):
-    """Noise density at VOUT (V/rtHz) of every device inside instance `prefix`, at frequency `at`."""
+def block_power(data, prefix, path="noise data"):
+    """Noise power at the output (V^2/Hz) of every device inside instance `prefix`, over the sweep."""
     frequency = _sweep(data, path)
     inside = prefix.lower().rstrip(".") + "."
     chosen = {device: name for device, name in device_vectors(data).items() if device.lower().startswith(inside)}
@@ -90,7 +90,12 @@ def block_density(data, prefix, at, path="noise data"):
         if np.iscomplexobj(density):
             raise MeasureError(f"{path}: {name} is complex, not a noise density")
         power += finite(density, f"{path}: {name}") ** 2
-    return float(interpolate(frequency, np.sqrt(power), at)[0])
+    return power
+
+
+def block_density(data, prefix, at, path="noise data"):
+    """Noise density at the output (V/rtHz) of every device inside instance `prefix`, at frequency `at`."""
+    return float(interpolate(_sweep(data, path), np.sqrt(block_power(data, prefix, path)), at)[0])
 
 
 def resistor_thermal_density(ohms, kelvin):

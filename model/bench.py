@@ -6,13 +6,14 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError, complain, figure
 from measure.loop import crossings, return_ratio_from
-from measure.noise import device_vectors, interpolate, rc_density
+from measure.noise import block_power, interpolate, rc_density
 from measure.spicedata import read, vector
 from model import network
 
@@ -22,13 +23,14 @@ SWEEP = "dec 10 1 10meg"
 SPOT = 1e4
 RC_OHMS = 16e6
 
-# ngspice as signoff sets it up, with the same pseudo-transient fallback as signoff/chotra.toml
+CONFIG = ROOT / "signoff" / "chotra.toml"
+
+# ngspice as signoff sets it up for the decks
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
-optran 1 1 1 2u 10m 0
 """
 
 # excitation: (source, net it injects 1 A into, or None for a voltage drive)
@@ -75,7 +77,10 @@ def operating_point(path):
         name = name.strip()
         if not equals or "#" in name or name.startswith("@") or "(" in name:
             continue
-        values[name] = float(value)
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"{path}: {line.strip()!r} is not a node voltage") from error
     if "vout" not in values or "vref" not in values:
         raise BenchError(f"{path}: no operating point")
     return values
@@ -92,7 +97,7 @@ def check_reference(vref, vrc, where):
         raise BenchError(f"{where}: VREF {vref:.4f} V and VRC {vrc:.4f} V, so the operating point is not the regulating one")
 
 
-def transistor_decks(header, netlist, iload):
+def transistor_circuit(header, netlist, iload):
     circuit = CIRCUIT.read_text().replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
     circuit = circuit.replace("@ILOAD@", f"{iload:g}")
     return circuit
@@ -142,21 +147,24 @@ op
 echo "vref_v = $&v(vref)"
 echo "vrc_v = $&v(xcore.vrc)"
 echo "vout_v = $&v(vout)"
-alter Vref ac = 1
-ac {SWEEP}
-let vref = v(vref)
-let vout = v(vout)
-wrdata ac_vref_off.txt vref vout
-alter Vref ac = 0
 {noise_control("off")}.endc
 .end
 """
 
 
+def spiceinit():
+    """The decks' start-up lines with the sign-off's own [spice] init, its pseudo-transient fallback."""
+    with open(CONFIG, "rb") as stream:
+        lines = tomllib.load(stream).get("spice", {}).get("init", [])
+    if not lines:
+        raise BenchError(f"{CONFIG} has no [spice] init, so the operating point would have no fallback")
+    return SPICEINIT + "".join(f"{line}\n" for line in lines)
+
+
 def simulate_transistors(folder, header, netlist, iload):
     """Three ngspice runs: both operating points, then every response from them."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    circuit = transistor_decks(header, netlist, iload)
+    (folder / ".spiceinit").write_text(spiceinit())
+    circuit = transistor_circuit(header, netlist, iload)
     run_ngspice(folder, "operating.sp", circuit + op_control())
     points = {}
     for state, control in (("on", on_control()), ("off", off_control())):
@@ -187,15 +195,6 @@ def experiments(folder):
         entry["source"] = source
         found.append(entry)
     return frequency, found
-
-
-def block_power(data, prefix, path):
-    """Noise power at the output of every device inside instance `prefix`."""
-    inside = prefix.lower() + "."
-    chosen = [name for device, name in device_vectors(data).items() if device.lower().startswith(inside)]
-    if not chosen:
-        raise BenchError(f"{path}: no device noise inside {prefix}")
-    return sum(np.asarray(data[name], dtype=float) ** 2 for name in chosen)
 
 
 def fit_power_law(frequency, power, band):
@@ -426,8 +425,10 @@ def judge(folder, header, netlist, kelvin, args):
 
     # the network as solved here must be what the Verilog-A model computes
     ones = np.ones(len(model_frequency))
-    solved = network.solve(values, model_frequency, {"vin": 0 * ones, "vref": ones})["vout"]
-    mismatch = float(np.max(np.abs(20 * np.log10(np.abs(solved / gain["gain_on"])))))
+    mismatch = 0.0
+    for state, ncen in (("on", 1.0), ("off", 0.0)):
+        solved = network.solve(values, model_frequency, {"vin": 0 * ones, "vref": ones}, ncen=ncen)["vout"]
+        mismatch = max(mismatch, float(np.max(np.abs(20 * np.log10(np.abs(solved / gain[f"gain_{state}"]))))))
     figure("network_vs_model_db", mismatch)
     if mismatch > 0.05:
         raise BenchError(f"the Verilog-A model and the fitted network differ by {mismatch:.3f} dB")

@@ -182,24 +182,23 @@ def equations(experiments, frequency, tau_mirror, tau_damp, floor=1e-3):
             scale = np.maximum(np.abs(block).max(axis=1), np.abs(known))
             blocks[name].append((block, known, scale))
 
-    rows, right, tags = [], [], []
+    rows, right = [], []
     for name, found in blocks.items():
         largest = np.max([scale for _, _, scale in found], axis=0)
-        for index, (block, known, scale) in enumerate(found):
+        for block, known, scale in found:
             keep = (scale > floor * largest) & (scale > 0)
             rows.append(block[keep] / scale[keep, None])
             right.append(known[keep] / scale[keep])
-            tags += [(name, index)] * int(np.sum(keep))
     matrix = np.concatenate(rows)
     vector = np.concatenate(right)
     if not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(vector)):
         raise MeasureError("the measured responses hold a value that is not finite")
-    return matrix, vector, tags, guess
+    return matrix, vector, guess
 
 
 def fit_linear(experiments, frequency, tau_mirror, tau_damp, ridge=1e-4):
     """Least-squares parameters for one pair of lag times, and the RMS scaled residual."""
-    matrix, vector, _, guess = equations(experiments, frequency, tau_mirror, tau_damp)
+    matrix, vector, guess = equations(experiments, frequency, tau_mirror, tau_damp)
     matrix = np.concatenate([matrix.real, matrix.imag])
     vector = np.concatenate([vector.real, vector.imag])
 

@@ -128,11 +128,12 @@ def test_operating_point_and_reference_checks(tmp_path):
     good.write_text("vout = 1.2e+00\nvref = 6.0e-01\nxcore.vrc = 6.0e-01\nm.xbg.xm1.m#body = 1.8\n@m.x[id] = 1e-6\n")
     point = bench.operating_point(good)
     assert point["vout"] == 1.2 and "m.xbg.xm1.m#body" not in point
+    assert "optran 1 1 1 2u 10m 0" in bench.spiceinit()
     assert ".nodeset v(vout)=1.2" in bench.nodesets(point)
 
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("vout = 1.2\nvref = nonsense\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(bench.BenchError):
         bench.operating_point(garbled)
     missing = tmp_path / "missing.txt"
     missing.write_text("vin = 1.8\n")
