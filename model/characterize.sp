@@ -29,3 +29,6 @@ Ifa 0 xcore.fa dc 0 ac 0
 Ifold 0 xcore.fb dc 0 ac 0
 Igate 0 gate dc 0 ac 0
 Iout 0 vout dc 0 ac 0
+
+* VBP is moved by a current, since a series source in it moves the pseudo-transient operating point
+Ibp 0 vbp dc 0 ac 0
