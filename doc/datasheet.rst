@@ -129,13 +129,13 @@ recorded in doc/crossings.rst.
 Results
 -------
 
-Every figure in the table comes from the whole sign-off run of 2026-12-24 at
-revision 774b2d9, run in a fresh clone as CI runs it. It ended in SIGNOFF PASS,
-with all 27 binding rows met (model_err among them), both stretch rows missed
-and all three planted faults caught. Every transistor figure equals that of the
-earlier whole run at revision be1d58d, and ``signoff sim`` of the model bench at
-the four corners gave the model rows to the last digit. The Source column names
-the netlist of each row:
+Every transistor figure in the table comes from the whole sign-off run of
+2026-12-24 at revision 774b2d9, run in a fresh clone as CI runs it. It ended in
+SIGNOFF PASS, with all 27 binding rows met (model_err among them), both stretch
+rows missed and all three planted faults caught. Every transistor figure equals
+that of the earlier whole run at revision be1d58d. The model changed after that
+run, so the model rows (source M) are from ``signoff sim`` of the model bench at
+the four corners on 2026-12-25. The Source column names the netlist of each row:
 
 - E: core extracted (Magic, with parasitic capacitance), bandgap and output on
   the schematic with estimated wire loads. No row was run with every block
@@ -329,10 +329,10 @@ is on unless a row says otherwise.
    * - model_err: model against transistors, bandgap noise gain at
        10 kHz, NCEN on and off
      - ≤ 2 dB
-     - 0.36 dB
-     - 0.47 dB
-     - ss_hot
-     - 1.53 dB
+     - 0.12 dB
+     - 0.55 dB
+     - ss_cold
+     - 1.45 dB
      - M
      - met
    * - bg_start_offset: bg_start with the bandgap amplifier's offset
@@ -394,10 +394,38 @@ is on unless a row says otherwise.
      - met
    * - model_cut: the model's own cut at 10 kHz, 0.1 mA (project)
      - ≥ 15 dB
-     - 29.84 dB
-     - 27.36 dB
+     - 30.09 dB
+     - 27.91 dB
      - ff_hot
-     - 12.36 dB
+     - 12.91 dB
+     - M
+     - met
+   * - model_psrr: model against transistors, PSRR from 1 Hz to 10 MHz,
+       0.1 mA (project)
+     - ≤ 3 dB
+     - 1.72 dB
+     - 1.74 dB
+     - ss_hot
+     - 1.26 dB
+     - M
+     - met
+   * - model_gain: model against transistors, noise gain from 1 Hz to
+       1 MHz where the transistors' is above -30 dB, NCEN on and off
+       (project)
+     - ≤ 3 dB
+     - 1.70 dB
+     - 1.77 dB
+     - ss_hot
+     - 1.23 dB
+     - M
+     - met
+   * - model_gain_floor: the same below -30 dB, as a share of the
+       transistors' NCEN-off gain (project)
+     - ≤ 0.03
+     - 0.0025
+     - 0.0068
+     - ff_hot
+     - 0.0232
      - M
      - met
 
@@ -643,39 +671,105 @@ Model
 -----
 
 model/chotra.va is a Verilog-A model of the small-signal regulator, compiled by
-OpenVAF. It holds the reference with its white and flicker noise and its ripple
-from VIN, the RC copy with the resistor's thermal noise, DU1 and DU2 as
-transconductances with the couplings of their gates to VREF and VIN (each pair's
-common source follows its inputs), the folding nodes, the NMOS cascode, the PMOS
-mirror with its lag, GATE with its damping network, the pass device (gm, gds,
-Cgs, Cgd), Cc, the VIN feedforward into FA, the divider with its capacitor and
-the 200 pF load. The amplifier's own noise is one current into FA. NCEN is a
-model parameter that sets DU2's gm to zero. The model is small-signal only, so
-it says nothing about start-up, slewing or large steps.
+OpenVAF. It holds the reference with its ripple from VIN, the bias line VBP with
+its own ripple, the bandgap's noise on both, the RC copy with the resistor's
+thermal noise, DU1 and DU2 as transconductances with the couplings of their gates
+to VREF, VIN and VBP (each pair's common source follows its inputs and its tail),
+the folding nodes with their sinks, the NMOS cascodes and their gate line, the
+PMOS mirror with its lag, GATE with its damping network, the pass device (gm,
+gds, Cgs, Cgd), Cc, the VIN feedforward into FA, the divider with its capacitor
+and the 200 pF load. The amplifier's own noise is one current into FA. NCEN is a
+model parameter that sets DU2's gm, and its tail's share of VBP, to zero. The
+model is small-signal only, so it says nothing about start-up, slewing or large
+steps.
+
+The bandgap reaches the core through two nets, VREF and VBP, and the model gives
+each its ripple and its noise:
+
+- VREF and VBP minus VIN follow VIN through rational fits of six poles each
+  (vector fitting of the measured responses, 1 Hz to 10 MHz), realised as three
+  second-order sections.
+- The bandgap's loop noise (white and flicker) reaches VREF through a
+  second-order low-pass near 100 kHz (the bandgap loop). VBP carries share_k of
+  it with a lead at the mirror gate PG's pole (tau_zero, about 1.1 us), because
+  VBP is copied from the amplifier's output while VREF passes PG. The reference's
+  own floor (R3, the VREF mirror) reaches VREF alone, and VBP has noise of its
+  own (its diode and sink stack). VBP's node pole (tau_bp, 40 to 55 ns) filters
+  both of VBP's parts.
+- In the core, VBP moves the NMOS cascodes' gate line by about 1.7 V per volt
+  (k_nc_bp, through the bias device's 60 kohm), so FA and FB follow it while
+  the cascodes keep their current. What reaches GATE is the current that FA's
+  and FB's capacitance (Cc, the feedforward, the cascodes' sources) draws, once
+  through the FA cascode and once through the mirror, and the sinks' shared gate
+  line and the tails' common mode, also at FA and FB alike. The two sides cancel
+  at GATE but for the mirror's lag (about 30 ns), so VOUT moves 8 mV per volt of
+  VBP at DC and about 1.7 V per volt at 1 MHz. Each pair's common source also
+  couples VBP into VRC (DU2, about 0.2 pF, NCEN on only) and into DU1's input.
+
+So with NCEN on the bandgap noise gain falls to about -35 dB near 50 kHz, where
+the VREF path is cancelled, and rises again to about -2 dB at 2 MHz, where VBP's
+own noise through the unbalanced mirror sets it.
 
 The bench ``model`` of signoff/chotra.toml fits the model at each corner at
 0.1 mA. It wires the three blocks by hand (the core extracted, the bandgap and
-the output stage on the schematic) with a series source in VREF and in VFB. It
-drives VIN, VREF and VFB and injects current into VRC, FA, FB, GATE, VOUT and
-DU1's input, one at a time, and reads the nine responses at VIN, VREF, VRC, FA,
-FB, GATE, VOUT and both sides of VFB. These are ports or labelled nets, so the
-same bench runs on the extraction. A linear fit of Kirchhoff's law at every
-net gives the start. A Levenberg-Marquardt fit of the responses themselves,
-weighted towards the nets that the figures read and pulled lightly towards the
-design values, gives the rest. The RC filter, the divider and the load keep
-their linear-fit values, because Kirchhoff's law sets them exactly. DU2's gm is
-then fitted once more against DU1's, as VOUT per volt at VRC in the closed
-regulator, because a residual near 0.03 needs the ratio to better than 1 %. The
-reference's noise is fitted to the bandgap's own .noise at VREF, the
-amplifier's to the rest of the transistors' noise at VOUT. The model then runs
-in ngspice, and the bench compares its noise gain at 10 kHz with the ratio of
-the bandgap's noise at VOUT to its noise at VREF in the transistors' .noise.
-The bench fails if a simulation fails, if the fit misses the responses by more
-than 20 dB RMS, or if the Verilog-A model and the fitted network in Python differ
-by more than 0.05 dB.
+the output stage on the schematic) with a series source in VREF and in VFB and a
+current into VBP. With NCEN on it drives VIN, VREF, VBP and VFB and injects
+current into VRC, FA, FB, GATE, VOUT and DU1's input, one at a time, and with
+NCEN off it drives VREF and VBP again. It reads the responses at VIN, VREF,
+VBP, VRC, FA, FB, GATE, VOUT and both sides of VFB. These are ports or labelled
+nets, so the same bench runs on the extraction. The fit then goes as follows:
+
+1. A linear fit of Kirchhoff's law at every net, over a grid of the mirror's and
+   the damping network's lag times, in which each branch driven by the cascodes'
+   gate line is split so that the line's gains come out linearly too.
+2. A Levenberg-Marquardt fit of the responses themselves, weighted towards the
+   nets that the figures read, with VOUT's answer to VIN counted three times and
+   VIN's ripple on VRC counted however small it is. The responses have several
+   minima, so the fit runs from three starts and keeps the best. The RC filter,
+   the divider and the load keep their linear-fit values, because Kirchhoff's
+   law sets them exactly.
+3. DU2's gm against DU1's, as VOUT per volt at VRC in the closed regulator,
+   because a residual near 0.03 needs the ratio to better than 1 %.
+4. GATE's conductance to VIN, to DU1's input behind the loop probe below 10 Hz,
+   which is 1 / (1 + T) and the only response that sets the DC loop gain.
+5. The two ripples, by vector fitting.
+6. A VIN-driven current into FA (g_fa_in), to VOUT's answer to VIN below 10 Hz
+   with the model driven by its own ripples.
+7. The bandgap's noise: the reference's spectrum first and alone, then the share
+   and VBP's own noise from the noise at VBP, VREF minus VBP and VOUT, and the
+   amplifier's noise from the rest of the transistors' noise at VOUT.
+
+The low-frequency PSRR is what is left of three paths that nearly cancel: twice
+VREF's ripple (VREF moves 86 uV per volt of VIN at tt), VBP's ripple (2.7 mV per
+volt) through the 8 mV per volt from VBP to VOUT, and VIN's own couplings into
+the folding nodes and GATE. Each is about ten times the result (20 uV per volt at
+tt, 94 dB), so no branch fitted to the other responses sets it closely enough.
+The earlier model had no VBP, and its fit left VOUT's answer to VIN out below
+about 3 kHz and VIN's ripple on VRC out entirely, because both move by less than
+a thousandth of GATE. It gave 59 dB at tt. Step 6 sets the one branch that only
+VIN drives to the measured answer.
+
+The bench compares, against the transistors' .noise and responses:
+
+- model_err: the noise gain at 10 kHz, NCEN on and off. The gain is the
+  bandgap's noise at VOUT over its noise at VREF, in the transistors' .noise
+  and, from the model's own noise sources, in the model's.
+- model_psrr: PSRR from 1 Hz to 10 MHz on the sweep's 10 points a decade,
+  worst difference in dB.
+- model_gain and model_gain_floor: the noise gain from 1 Hz to 1 MHz, NCEN on
+  and off. Where the transistors' gain is above -30 dB the difference is taken
+  in dB. Below it, where the gain is small against the NCEN-off gain, the
+  difference is taken on linear magnitudes as a share of the transistors'
+  NCEN-off gain at that frequency.
+- model_cut: the model's own cut at 10 kHz.
+
+The bench fails if a simulation fails, if a file is missing or garbled, if the
+fit misses the responses by more than 20 dB RMS, or if the Verilog-A model and
+the fitted network in Python differ by more than 0.05 dB in VREF's transfer, the
+PSRR or the noise gain.
 
 The figures below are from ``signoff sim signoff/chotra.toml model`` at the
-four corners on 2026-12-24 (source M, fitted to the core extraction with the
+four corners on 2026-12-25 (source M, fitted to the core extraction with the
 bandgap and output on the schematic). Gains are VOUT per volt of reference
 noise at 10 kHz, with PSRR and the outer loop at 0.1 mA and NCEN on.
 
@@ -689,92 +783,110 @@ noise at 10 kHz, with PSRR and the outer loop at 0.1 mA and NCEN on.
      - ss_hot
      - ff_hot
    * - Noise gain, NCEN on (dB)
-     - −24.18 / −23.82
-     - −26.46 / −26.10
-     - −26.37 / −25.90
-     - −21.62 / −21.34
+     - −24.18 / −24.06
+     - −26.46 / −25.91
+     - −26.37 / −26.14
+     - −21.62 / −21.90
    * - Noise gain, NCEN off (dB)
-     - 6.05 / 6.02
-     - 6.05 / 6.02
-     - 6.05 / 6.02
-     - 6.06 / 6.02
+     - 6.05 / 6.03
+     - 6.05 / 6.03
+     - 6.05 / 6.03
+     - 6.06 / 6.01
    * - err_db, the larger difference (dB)
-     - 0.36
-     - 0.35
-     - 0.47
+     - 0.12
+     - 0.55
+     - 0.23
      - 0.28
    * - Cut (dB)
-     - 30.23 / 29.84
-     - 32.50 / 32.12
-     - 32.42 / 31.92
-     - 27.68 / 27.36
+     - 30.23 / 30.09
+     - 32.50 / 31.94
+     - 32.42 / 32.17
+     - 27.68 / 27.91
+   * - psrr_err_db, 1 Hz to 10 MHz (dB), where
+     - 1.72, 10 MHz
+     - 1.06, 10 MHz
+     - 1.74, 32 Hz
+     - 0.45, 79 kHz
+   * - gain_err_db, 1 Hz to 1 MHz (dB), where
+     - 1.70, 316 kHz
+     - 1.26, 316 kHz
+     - 1.77, 251 kHz
+     - 1.35, 158 kHz
+   * - gain_floor_err, where
+     - 0.0025, 63 kHz
+     - 0.0028, 40 kHz
+     - 0.0027, 50 kHz
+     - 0.0068, 79 kHz
+   * - PSRR at 1 Hz (dB)
+     - 94.1 / 94.1
+     - 72.2 / 72.2
+     - 110.8 / 111.6
+     - 86.8 / 86.8
    * - PSRR at 1 kHz (dB)
-     - 64.0 / 65.2
-     - 61.3 / 62.4
-     - 65.0 / 62.7
-     - 66.0 / 63.7
+     - 64.0 / 63.5
+     - 61.3 / 61.4
+     - 65.0 / 66.4
+     - 66.0 / 66.1
    * - PSRR at 100 kHz (dB)
-     - 35.6 / 36.3
-     - 34.2 / 35.0
-     - 33.1 / 33.8
-     - 38.3 / 39.2
+     - 35.6 / 35.7
+     - 34.2 / 34.5
+     - 33.1 / 33.3
+     - 38.3 / 38.7
    * - PSRR at 1 MHz (dB)
-     - 16.2 / 16.2
-     - 16.0 / 15.7
-     - 14.5 / 14.4
+     - 16.2 / 16.3
+     - 16.0 / 16.2
+     - 14.5 / 14.8
      - 18.0 / 18.2
+   * - PSRR at 10 MHz (dB)
+     - 27.2 / 25.5
+     - 29.4 / 28.3
+     - 29.7 / 28.3
+     - 27.5 / 27.1
    * - Loop crossover (MHz)
-     - 1.456 / 1.456
-     - 1.304 / 1.301
-     - 1.203 / 1.224
-     - 1.576 / 1.575
+     - 1.456 / 1.482
+     - 1.304 / 1.316
+     - 1.203 / 1.221
+     - 1.576 / 1.599
    * - Phase margin (degrees)
-     - 59.9 / 60.2
-     - 66.8 / 70.6
-     - 62.2 / 65.1
-     - 51.7 / 52.9
+     - 59.9 / 62.1
+     - 66.8 / 70.0
+     - 62.2 / 65.3
+     - 51.7 / 53.0
    * - Fit residual, RMS over the responses (dB)
-     - 1.6
-     - 2.1
-     - 1.4
-     - 1.7
+     - 2.4
+     - 2.2
+     - 2.6
+     - 3.4
 
-The model meets model_err with at least 1.5 dB to spare at every corner, and its
-own cut (row model_cut, at least 15 dB) is 27.36 dB at worst (ff_hot). Beyond
-the judged figure it can be trusted for PSRR to about 2.5 dB at 1 kHz and 1 dB
-from 100 kHz to 1 MHz, for the loop's crossover to 2 %, and for the phase
-margin to within 4 degrees, on the optimistic side. The fitted parameters are
-effective values. Most sit near their design values at tt (gm1 87.9 uS, gm2 84.5
-uS, Cc 3.61 pF, the feedforward 2.49 pF with its wiring, the load 199.5 pF, the
-pass device's gm 1.66 mS), but the mirror's lag is absorbed into FB's capacitance
-(6.2 pF) and FA's own capacitance comes out slightly negative (−0.23 pF), so
-the parameters should not be read as device values.
-
-Above about 50 kHz the transistors' noise gain (the ratio of the bandgap's noise
-at VOUT to its noise at VREF) rises towards 0 dB in the curves, while the model
-stays near −36 dB. That part of the bandgap's noise reaches VOUT through VBP
-and the bias of the pairs and the summer, which the model leaves out. VOUT's
-response to a voltage on VREF alone, from the same bench at tt, stays between
-−34 and −36 dB up to 1 MHz, as in the model. At 10 kHz the VREF path dominates, so the judged
-figure is not affected.
+Every model row is met at every corner: model_psrr and model_gain with at least
+1.2 dB to spare (limit 3 dB), model_gain_floor at 0.0068 against 0.03, model_err
+at 0.55 dB against 2 dB, and the model's own cut at 27.9 dB (limit 15 dB). The
+loop's crossover agrees to 2 % and the phase margin to within 4 degrees, on the
+optimistic side. The fit residual is larger than the errors in the judged
+figures, because it counts the folding nodes and the nets of the experiments
+that hardly move them, such as FB when DU1's input is driven. The fitted
+parameters are effective values: most sit near their design values (gm1 86.7 uS
+and gm2 84.8 uS at tt, Cc 3.9 pF, the load 199 pF), but the sinks' share of VBP
+and the gate line's gain trade against each other, since both move FA and FB
+alike, so they should not be read as device values.
 
 The planted DU2 input swap (tests/faults/du2_inputs_swapped.patch) is fitted
-like any other netlist, so the model follows the transistors and model_err is
-met, but the model's own cut drops to −5.99 dB at tt, −5.95 dB at ss_cold and
-−5.97 dB at ff_hot (transistors −5.95, −5.91 dB at tt and ff_hot), so the fault
-fails model_cut. These runs were made by ``signoff sim`` on a patched copy at
-tt, ss_cold and ff_hot on 2026-12-24, and the whole sign-off run repeats them at
-every corner.
+like any other netlist, so the model follows the transistors, but the model's
+own cut turns negative and the fault fails model_cut. These runs were made by
+``signoff sim`` on a patched copy on 2026-12-24 with the earlier model, and the
+whole sign-off run repeats them at every corner.
 
 Curves
 ------
 
 ``make curves`` draws these plots with doc/curves.py from the model bench at the
-four corners and the transistor benches (signoff sim, 2026-12-24). The
-transistor curves of the first four plots are the same bench's responses at tt.
+four corners and the transistor benches (signoff sim, 2026-12-25). In the first
+four plots each corner's model is the thin line, drawn over the same bench's
+transistor responses at that corner as a wide pale line of the same colour, from
+1 Hz to 10 MHz.
 
 .. image:: curve_noise_gain.png
-   :alt: bandgap noise gain with NCEN on and off, model at four corners and transistors at tt
+   :alt: bandgap noise gain with NCEN on and off, model and transistors at four corners
 
 .. image:: curve_output_noise.png
    :alt: output noise density with NCEN on

@@ -278,3 +278,57 @@ law sets exactly at VRC and at the divider (the RC filter, the divider, its
 capacitors and the load) now keep their linear-fit values, and DU2's share is
 taken per volt at VRC, so that the RC node's own fit does not enter it. The error
 is 0.5 dB or less at all four corners.
+
+Model noise gain above 100 kHz
+------------------------------
+
+The first model of the path through VBP gave VBP a share of the reference's loop
+noise, share_k (1 + s tau_zero) / (1 + s tau_share), and noise of its own, and
+fitted all twelve noise parameters at once to the bandgap's noise at VREF, VBP,
+VREF minus VBP and VOUT (signoff sim model, four corners, core extracted). The fit
+traded the reference's own spectrum against the others, VREF's noise came out
+1.8 dB high at 250 kHz at tt, and gain_err_db was 3.7 to 3.8 dB at 125 to 200
+kHz at tt, ss_cold and ff_hot. Fitted alone, VREF's spectrum takes the model's
+form to 0.14 dB RMS, so it is now fitted first. With the share's pole still free
+the error was 2.5 to 3.3 dB (ff_hot worst), because the fitted pole went to zero
+and the share kept rising past 300 kHz. The share's lead is the mirror gate PG's
+pole, which VREF sees and VBP does not, and VBP's node pole filters the share as
+much as VBP's own noise. With that one pole in both, the share is fitted to the
+cross-spectrum of VREF and VBP (its real part from the noise of VREF minus VBP,
+its imaginary part from VOUT's noise) and the error is 0.8 to 1.4 dB.
+
+Model PSRR at 10 MHz
+--------------------
+
+With the VBP path and the ripples in place, the model's PSRR at 10 MHz was 3.4 dB
+(ss_cold) and 3.9 dB (ff_hot) below the transistors'. Above a few MHz VOUT's
+ripple is what VIN minus GATE leaves across the pass device, so GATE's 0.6 dB
+error in the supply response became tens of percent of VIN minus GATE. VOUT now
+counts three times in the fit of the supply response, and the worst error is 0.4
+to 2.5 dB.
+
+Model DC loop gain
+------------------
+
+At ff_hot the refined model's loop probe gave 77 dB with a phase of 180 degrees at
+1 Hz, positive feedback, while every closed-loop response matched. With T near 75
+dB the closed loop is blind to T, and GATE's net conductance is a small difference
+of fitted ones, so its sign was left to chance (in Python, at six digits, the same
+model gave 45 dB with the right sign). Counting DU1's input behind the probe in the
+refinement made the model singular at tt. GATE's conductance to VIN is now fitted
+last, to DU1's input behind the transistors' probe below 10 Hz, and the model's
+crossover and margin follow the transistors' at all four corners.
+
+Model refinement from one start
+-------------------------------
+
+The refinement took each parameter's magnitude as its start, so every negative
+value of the linear fit began with the wrong sign. With the signs kept, and with
+the NCEN-off drives of VREF and VBP added to the fit, the refinement from the
+linear fit ended at 2.4 to 4.6 dB RMS and gain_err_db was 10.4 dB at ss_cold and
+5.9 dB at ss_hot. An iteration of the linear fit with each net's residual carried
+through the network's impedance at the previous values (an output-error fit in
+linear steps) did not converge: at tt it went from 14.6 to 9.1 dB RMS in 20
+passes. The refinement now runs from three starts (the linear fit's values, all of
+them made positive, and the devices' own branches made positive) and keeps the one
+with the smallest residual, which met every model row at the four corners.

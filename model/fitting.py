@@ -148,45 +148,32 @@ def fit_power_law(frequency, power, band):
 
 # Spectra of the bandgap's noise that the noise fit matches: VREF, VBP, VREF minus VBP, and VOUT
 NOISE_TARGETS = ("vref", "vbp", "split", "vout_on", "vout_off")
-NOISE_WEIGHTS = {"vref": 1.0, "vbp": 1.0, "split": 1.0, "vout_on": 2.0, "vout_off": 1.0}
+REFERENCE_NOISE = ("ref_white", "ref_flicker", "tau_loop", "q_loop", "ref_floor", "tau_floor")
+SHARE_PASSES = 3
 
 
-def noise_start(frequency, measured, corner_band=(1e3, None)):
-    """Starting noise parameters read off the spectra: the loop's corner, its floor, the shared part."""
-    reference = measured["vref"]
+def reference_start(frequency, reference, corner_band=1e3):
+    """Starting values for the reference's noise read off its spectrum: level, corner and floor."""
     white, flicker = fit_power_law(frequency, reference, (10, 1e4))
     level = white + flicker / frequency
-    above = (frequency > corner_band[0]) & (reference < 0.5 * level)
+    above = (frequency > corner_band) & (reference < 0.5 * level)
     corner = frequency[above][0] if np.any(above) else frequency[-1]
-    tau = 1 / (2 * np.pi * corner)
     floor = float(np.interp(np.log10(min(10 * corner, frequency[-1])), np.log10(frequency), reference))
-
-    cross = (measured["vref"] + measured["vbp"] - measured["split"]) / 2
-    low = frequency <= corner / 10
-    share = float(np.median(cross[low] / reference[low])) if np.any(low) else 0.0
-    own = np.maximum(measured["vbp"] - share ** 2 * reference, 1e-3 * measured["vbp"])
-    bp_white, bp_flicker = fit_power_law(frequency, own, (10, 1e4))
-    return {"ref_white": white, "ref_flicker": flicker, "tau_loop": tau, "q_loop": 0.7,
-            "ref_floor": floor, "tau_floor": 1 / (2 * np.pi * frequency[-1] / 3),
-            "share_k": share, "tau_zero": tau / 10,
-            "bp_white": max(bp_white, 1e-3 * own[-1]), "bp_flicker": bp_flicker, "tau_bp": tau / 10}
+    return {"ref_white": white, "ref_flicker": flicker, "tau_loop": 1 / (2 * np.pi * corner), "q_loop": 0.7,
+            "ref_floor": floor, "tau_floor": 1 / (2 * np.pi * frequency[-1] / 3)}
 
 
-SHARE_PASSES = 3
-REFERENCE_NOISE = ("ref_white", "ref_flicker", "tau_loop", "q_loop", "ref_floor", "tau_floor")
+def _fit_logs(residual, start, names, iterations):
+    """Levenberg-Marquardt over the named positive parameters on log scale, from start.
 
-
-def _fit_logs(residual, start, names, signed, iterations):
-    """Levenberg-Marquardt over the named parameters, positive ones on log scale, from start."""
-    signed = np.array([name in signed for name in names])
+    A parameter that starts at zero (a flicker term the spectrum lacks) stays there.
+    """
     scale = np.array([abs(start[name]) or 1.0 for name in names])
 
     def unpack(x):
         trial = dict(start)
-        trial.update(zip(names, np.where(signed, x, np.exp(np.clip(x - 1, -30, 30))) * scale))
-        for name in names:
-            if start[name] == 0 and not signed[names.index(name)]:
-                trial[name] = 0.0
+        trial.update(zip(names, np.exp(np.clip(x - 1, -30, 30)) * scale))
+        trial.update({name: 0.0 for name in names if start[name] == 0})
         return trial
 
     x, current = network.levenberg_marquardt(lambda x: residual(unpack(x)), np.ones(len(names)), iterations)
@@ -228,14 +215,14 @@ def fit_noise(values, frequency, measured, paths, iterations=60):
         if not np.all(np.isfinite(measured[name])) or np.any(measured[name] <= 0):
             raise MeasureError(f"the bandgap noise at {name} holds a value that is not positive")
     frequency = np.asarray(frequency, dtype=float)
-    trial = dict(values)
-    trial.update(noise_start(frequency, measured))
+    trial = dict(values, share_k=0.0, tau_zero=0.0, bp_white=0.0, bp_flicker=0.0, tau_bp=0.0)
+    trial.update(reference_start(frequency, measured["vref"]))
     own_paths = network.noise_paths(values, frequency, 1.0)
 
     def reference(trial):
         return np.log(network.bandgap_noise(trial, frequency, own_paths)["vref"] / measured["vref"])
 
-    trial, fitted = _fit_logs(reference, trial, list(REFERENCE_NOISE), (), iterations)
+    trial, _ = _fit_logs(reference, trial, list(REFERENCE_NOISE), iterations)
 
     # the share, relative to the loop's part of VREF's noise
     s = 2j * np.pi * frequency
@@ -247,8 +234,11 @@ def fit_noise(values, frequency, measured, paths, iterations=60):
     real = (measured["vref"] + measured["vbp"] - measured["split"]) / (2 * measured["vref"])
     projected = (measured["vout_on"] / measured["vref"] - np.abs(to_ref) ** 2
                  - np.abs(to_bp) ** 2 * measured["vbp"] / measured["vref"]) / 2
+    # Where the two paths are nearly in phase VOUT cannot tell the imaginary part, which then
+    # hardly matters, so it is left out there.
     sine = crossing.imag / np.abs(crossing)
-    imaginary = np.where(np.abs(sine) > 0.1, (projected - crossing.real * real) / np.where(sine == 0, 1, crossing.imag), 0)
+    seen = np.abs(sine) > 0.1
+    imaginary = np.where(seen, (projected - crossing.real * real) / np.where(seen, crossing.imag, 1), 0)
     gain = np.sqrt(measured["vout_on"] / measured["vref"])
     weight = np.abs(to_bp) / gain * looped
     share = (real + 1j * imaginary) / looped
@@ -257,8 +247,7 @@ def fit_noise(values, frequency, measured, paths, iterations=60):
     # The share and VBP's own noise both pass VBP's node pole, which the own noise shows
     # best, so the two fits take turns.
     for _ in range(SHARE_PASSES):
-        trial.update(fit_share(frequency, share, trial["tau_bp"], weight,
-                               np.where(np.abs(sine) > 0.1, weight * np.abs(sine), 0)))
+        trial.update(fit_share(frequency, share, trial["tau_bp"], weight, np.where(seen, weight * np.abs(sine), 0)))
         shared = network.bandgap_noise(dict(trial, bp_white=0.0, bp_flicker=0.0), frequency, own_paths)["vbp"]
         alone = np.maximum(measured["vbp"] - shared, 1e-3 * measured["vbp"])
         white, flicker = fit_power_law(frequency, alone, (10, 1e4))
@@ -267,7 +256,7 @@ def fit_noise(values, frequency, measured, paths, iterations=60):
         def vbp(trial):
             return np.log(network.bandgap_noise(trial, frequency, own_paths)["vbp"] / measured["vbp"])
 
-        trial, _ = _fit_logs(vbp, trial, ["bp_white", "bp_flicker", "tau_bp"], (), iterations)
+        trial, _ = _fit_logs(vbp, trial, ["bp_white", "bp_flicker", "tau_bp"], iterations)
 
     # what the fit leaves, over every spectrum the model gives
     parts = []

@@ -148,8 +148,7 @@ def test_loop_in_situ_finds_the_gate_conductance():
 
 
 def test_transistor_paths_solve_the_three_excitations():
-    # VOUT = 2 VREF + 0.01 VBP - 0.011 VIN, with each excitation moving all three a little
-    frequency = np.array([10.0, 1e5])
+    # VOUT = 2 VREF + 0.01 VBP - 0.011 VIN at two frequencies, with each excitation moving all three a little
     paths = np.array([2.0, 0.01, -0.011])
     measured = []
     for source, drives in (("Vsup", (1e-4, 1.002, 1.0)), ("Vref", (1.0, 2e-4, 1e-5)), ("Ibp", (1e-6, 1.0, 6e-4))):

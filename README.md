@@ -110,7 +110,10 @@ The project's own rows, from the same run:
 | Settling after EN rises, NCEN on | ≤ 4 ms | 2.37 ms | 3.02 ms ss_hot 5 mA | met |
 | Settling after EN rises, NCEN off | ≤ 50 us | 24.4 us | 37.5 us ss_hot 5 mA | met |
 | VREF peak during the VIN ramp | ≤ 0.63 V | 0.611 V | 0.619 V ff_hot 1 ms ramp | met |
-| The model's own bandgap noise cut at 10 kHz, 0.1 mA | ≥ 15 dB | 29.8 dB | 27.4 dB ff_hot | met |
+| The model's own bandgap noise cut at 10 kHz, 0.1 mA | ≥ 15 dB | 30.1 dB | 27.9 dB ff_hot | met |
+| Model against transistors, PSRR from 1 Hz to 10 MHz | ≤ 3 dB | 1.72 dB | 1.74 dB ss_hot | met |
+| Model against transistors, noise gain from 1 Hz to 1 MHz where the transistors' is above -30 dB, NCEN on and off | ≤ 3 dB | 1.70 dB | 1.77 dB ss_hot | met |
+| The same below -30 dB, as a share of the NCEN-off gain | ≤ 0.03 | 0.0025 | 0.0068 ff_hot | met |
 
 The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt, and
 its gain at 100 kHz is 23.7 dB at tt and 21.3 dB at ss_hot, 5 mA.
@@ -119,9 +122,10 @@ to its own cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at
 least 20 dB: 29.8 dB at tt and 27.4 dB at ff_hot, 0.1 mA, on the extraction
 alone.
 
-The two model rows are the model bench's (source: the model, fitted to the same
-netlists); `signoff sim signoff/chotra.toml model` at the four corners gave the
-same figures.
+The model rows are the model bench's (source: the model, fitted to the same
+netlists). The model changed after the whole run, so model_err (0.12 dB at tt,
+0.55 dB at worst, ss_cold) and the project's four model rows above are from
+`signoff sim signoff/chotra.toml model` at the four corners on 2026-12-25.
 
 Settling times count from the start of the 10 us VIN ramp or the EN edge for
 VOUT and from the end of the ramp for VREF. They are printed only when the final
@@ -140,19 +144,24 @@ its reason, are in signoff/pending, which CI prints.
 ## Model
 
 model/chotra.va is a Verilog-A model (OpenVAF, `make osdi`) of the small-signal
-regulator: the reference with its white and flicker noise and its ripple from
-VIN, the RC copy with the resistor's thermal noise, DU1 and DU2 as gm with their
-input couplings, the folding nodes, the cascode and the PMOS mirror with its lag,
-the damped GATE, the pass device, Cc, the VIN feedforward, the divider and the
-200 pF load. NCEN is a model parameter. The bench `model` fits it at each corner.
-It builds the regulator from its three blocks (the core extracted), drives VIN,
-VREF and VFB and injects current into VRC, FA, FB, GATE, VOUT and VFB, fits the
-network to the responses at those nets (a linear fit of Kirchhoff's law at each
-net, then a Levenberg-Marquardt fit of the responses), and takes DU2's gm against
-DU1's from VOUT's answer to the current into VRC. It then runs the model in
-ngspice and compares its noise gain at 10 kHz with the transistors' .noise
-(model_err), and prints the model's own cut and its PSRR and loop figures beside
-the transistors'. doc/datasheet.rst gives the figures and the curves.
+regulator: the reference and the bias line VBP with their ripple from VIN and the
+bandgap's noise on both (a share of the bandgap loop's noise on each, and noise of
+their own), the RC copy with the resistor's thermal noise, DU1 and DU2 as gm with
+their input and tail couplings, the folding nodes with their sinks, the cascodes
+and their gate line from VBP, the PMOS mirror with its lag, the damped GATE, the
+pass device, Cc, the VIN feedforward, the divider and the 200 pF load. NCEN is a
+model parameter. The bench `model` fits it at each corner. It builds the
+regulator from its three blocks (the core extracted), drives VIN, VREF, VBP and
+VFB and injects current into VRC, FA, FB, GATE, VOUT and VFB (VREF and VBP again
+with NCEN off), fits the network to the responses at those nets (a linear fit of
+Kirchhoff's law at each net, then a Levenberg-Marquardt fit of the responses from
+three starts), takes DU2's gm, GATE's conductance and the VIN coupling that sets
+the DC PSRR from the responses that each alone sets, and fits the noise sources
+to the bandgap's noise at VREF, VBP and VOUT. It then runs the model in ngspice
+and compares its noise gain at 10 kHz (model_err), its PSRR from 1 Hz to 10 MHz
+(model_psrr) and its noise gain from 1 Hz to 1 MHz (model_gain, model_gain_floor)
+with the transistors', and prints the model's own cut and its loop figures.
+doc/datasheet.rst gives the figures and the curves.
 
 ## Sign-off
 
