@@ -871,10 +871,12 @@ and the gate line's gain trade against each other, since both move FA and FB
 alike, so they should not be read as device values.
 
 The planted DU2 input swap (tests/faults/du2_inputs_swapped.patch) is fitted
-like any other netlist, so the model follows the transistors, but the model's
-own cut turns negative and the fault fails model_cut. These runs were made by
-``signoff sim`` on a patched copy on 2026-12-24 with the earlier model, and the
-whole sign-off run repeats them at every corner.
+like any other netlist, so the model follows the transistors (model_err 0.02 dB,
+model_psrr 1.80 dB, model_gain 0.40 dB at tt), but the model's own cut drops to
+−5.98 dB against the transistors' −5.95 dB, and the fault fails model_cut. This
+run was made by ``signoff sim`` on a patched copy at tt on 2026-12-25, and the
+whole sign-off run repeats it at every corner. With the swap no transistor gain
+falls below -30 dB, so model_gain_floor has no point to judge and prints 0.
 
 Curves
 ------
