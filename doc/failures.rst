@@ -278,3 +278,55 @@ law sets exactly at VRC and at the divider (the RC filter, the divider, its
 capacitors and the load) now keep their linear-fit values, and DU2's share is
 taken per volt at VRC, so that the RC node's own fit does not enter it. The error
 is 0.5 dB or less at all four corners.
+
+Bandgap amplifier margin with the 1:48 Banba
+--------------------------------------------
+
+The first quieter bandgap moved to 48 Q2 units and larger mirror units, with one
+unit in each branch. With 6 uA units and the old 9.8 pF Cc the amplifier loop had
+only 40.7 degrees at 78.6 kHz on a testbench of the bandgap with the core as its
+load (tt), because the Banba's own gain had risen by 5 dB while the poles stayed
+where they were. With 7 uA units and 20 pF the margin was 59 degrees and the
+bandgap's noise at VOUT was 27.5 uVrms from 100 Hz to 100 kHz at tt and 0.1 mA
+(signoff sim noise, schematic), against 62.1 uVrms before, for 8 uA more supply
+current and little margin to the 30 uVrms budget. Stacking the mirror load six
+deep (W = 8 um) cut its share from 10.5 to 6.6 uVrms (a .noise of the bandgap
+alone, weighted by the regulator's transfer at tt) but brought the mirror pole
+near the crossover (37.6 degrees), so the load stayed as it was. The bandgap that
+went in drives the Q1 branch with four units and the Q2 branch with one, which
+gives Q1 four times the current and lowers the PTAT gain further, with a larger
+Cc and PG diode (below).
+
+Bandgap start-up overshoot with a 24 pF Cc
+------------------------------------------
+
+With the four-unit Q1 branch the loop gain rose by 7 dB, and a 24 pF Cc restored
+57 degrees. After the kick let go, the amplifier then slewed GATE through Cc at a
+fraction of its tail current, while the pole at PG (seven units' gates on the
+2.25 uA diode, near 90 kHz by hand) lagged behind, and VREF overshot to 0.61 V
+at tt on the same testbench. The NCEN-off power-up reached 1.2325 V at ff_hot
+against a final 1.198 V (startup_off, schematic), where the 1:8 bandgap gave
+1.2027 V. Doubling the PG diode to 4.5 uA moved that pole up, so Cc fell to 17 pF
+with 58.7 to 62.2 degrees over the corners (bgloop, schematic).
+
+NCEN-off start-up with seven mirror units
+-----------------------------------------
+
+The 17 pF bandgap with the old kick clamp (two thirds of the second stage's width)
+settled VOUT in 50.8 us at ss_hot and 5 mA against 50 us (startup_off, schematic).
+The kick pulls PG down through the clamped second stage, and PG now carries 1.7
+times the gate area, so the kick phase took about 7 us instead of 3.5 us at tt.
+A wider PG pull-down (W = 1.5 um) made it worse (55.1 us). Clamp widths of 12 um
+and 10 um gave 47.5 us and 45.6 us at ss_hot, with VOUT peaks at ff_hot of 1.2094 V
+and 1.2103 V. The 10 um clamp (0.42 of the second stage) is used.
+
+Model bench operating point at ss_cold
+--------------------------------------
+
+With R3 at 426.36 um (VREF 0.6000 V at tt) the model bench stopped at ss_cold,
+because the NCEN-on operating point defeated source stepping and came from the
+pseudo-transient, whose 10 ms left VRC 0.37 mV below VREF. The responses, rerun
+from node sets, then converged to the true point (VOUT 1.20118 V against 1.20044 V).
+Of six R3 lengths between 425.4 and 426.9 um, only two let source stepping converge.
+R3 = 426.0 um (VREF 0.5995 V at tt) converges at all four corners and is used.
+The cure is a DC solution that converges without the fallback (review case L5).

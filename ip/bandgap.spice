@@ -14,32 +14,86 @@ XMenn ENB EN GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 
 * Banba mirror, 3 uA per unit
 * Units of 1000 um2 for VREF matching, L = 20 um so that VSG stays near 1.2 V and
-* PG keeps 0.3 V above ground at ss_cold and 1.59 V
-XM1 VA PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* PG keeps 0.3 V above ground at ss_cold and 1.59 V. The Q1 branch takes four units
+* and the Q2 branch one, so Q1 runs at four times Q2's current: its flicker noise,
+* which dominates VREF below the RC corner, falls with its current, and the 1:192
+* product of current and emitter ratios lowers the PTAT gain that multiplies it.
+XM1a VA PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1b VA PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1c VA PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM1d VA PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XM2 VB PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XM3a VREF PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XM3b VREF PG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* pnp branches, 1:8 units
+* pnp branches, 1:48 units
 XQ1 GND GND VA sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2a GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2b GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2c GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2d GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2e GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2f GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2g GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2h GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_01 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_02 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_03 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_04 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_05 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_06 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_07 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_08 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_09 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_10 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_11 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_12 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_13 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_14 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_15 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_16 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_17 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_18 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_19 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_20 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_21 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_22 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_23 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_24 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_25 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_26 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_27 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_28 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_29 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_30 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_31 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_32 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_33 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_34 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_35 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_36 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_37 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_38 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_39 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_40 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_41 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_42 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_43 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_44 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_45 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_46 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_47 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_48 GND GND VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Banba resistors
-* R1 = 41k sets the PTAT share, R2 = 400k is split at 0.625 so that the amplifier
-* inputs sit near 0.43 V, and R3 = 98.3k carries two units for VREF = 0.60 V.
-XR1 VB VE2 GND sky130_fd_pr__res_high_po w=1.41 l=176.55
-XR2aa VA TA GND sky130_fd_pr__res_high_po w=1.41 l=649.1
-XR2ab TA GND GND sky130_fd_pr__res_high_po w=1.41 l=1082.64
-XR2ba VB TB GND sky130_fd_pr__res_high_po w=1.41 l=649.1
-XR2bb TB GND GND sky130_fd_pr__res_high_po w=1.41 l=1082.64
-XR3 VREF GND GND sky130_fd_pr__res_high_po w=1.41 l=424.96
+* R1 = 107.6k sets the PTAT share and R2 = 411.6k is split at 0.625 so that the
+* amplifier inputs sit near 0.45 V. The Q1 branch's R2 is a quarter of it, built
+* from the same two lengths, so that both taps divide alike and the branch current
+* ratio stays at four. R3 = 98.5k carries two units for VREF = 0.60 V.
+XR1 VB VE2 GND sky130_fd_pr__res_high_po w=1.41 l=465.38
+XR2aa VA TA GND sky130_fd_pr__res_high_po w=1.41 l=166.75
+XR2ab TA GND GND sky130_fd_pr__res_high_po w=1.41 l=278.15
+XR2ba1 VB TB1 GND sky130_fd_pr__res_high_po w=1.41 l=166.75
+XR2ba2 TB1 TB2 GND sky130_fd_pr__res_high_po w=1.41 l=166.75
+XR2ba3 TB2 TB3 GND sky130_fd_pr__res_high_po w=1.41 l=166.75
+XR2ba4 TB3 TB GND sky130_fd_pr__res_high_po w=1.41 l=166.75
+XR2bb1 TB TB4 GND sky130_fd_pr__res_high_po w=1.41 l=278.15
+XR2bb2 TB4 TB5 GND sky130_fd_pr__res_high_po w=1.41 l=278.15
+XR2bb3 TB5 TB6 GND sky130_fd_pr__res_high_po w=1.41 l=278.15
+XR2bb4 TB6 GND GND sky130_fd_pr__res_high_po w=1.41 l=278.15
+XR3 VREF GND GND sky130_fd_pr__res_high_po w=1.41 l=426.0
 
 * amplifier tail, half a unit
 XMt CS PG VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -60,25 +114,29 @@ XMnba AMP NA NB1 GND sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps
 XMnbb NB1 NA NB2 GND sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnbc NB2 NA GND GND sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* compensation, lead zero near 80 kHz
-XCc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XRz CZ GND GND sky130_fd_pr__res_high_po w=1.41 l=865.87
+* compensation, 17 pF with its lead zero near 80 kHz
+* The Q2 branch's higher impedance raises the loop gain by about 7 dB over the 1:8
+* bandgap, so Cc is larger for the same crossover.
+XCc GATE CZ sky130_fd_pr__cap_mim_m3_1 w=93 l=93
+XRz CZ GND GND sky130_fd_pr__res_high_po w=1.41 l=490.58
 
-* second stage, 2.25 uA into the PG diode
+* second stage, 4.5 uA into the PG diode
 * We drive PG from a ground-referred gate and a diode at VIN, so the amplifier output
 * does not follow VIN. With the load mirror driving PG directly, the finite gain turned
 * every volt on VIN into 30 mV on VREF. The sink stack runs at the load's current
 * density, so GATE settles at the load's diode voltage and adds no offset.
-XMn6a PG GATE N61 GND sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMn6b N61 GATE N62 GND sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMn6c N62 GATE GND GND sky130_fd_pr__nfet_01v8 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMd6 PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=37.5 l=20 ad=10.875 as=10.875 pd=75.58 ps=75.58
+* The diode is one and a half units wide so that the pole at PG, which carries the
+* gates of seven units, stays well above the crossover.
+XMn6a PG GATE N61 GND sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMn6b N61 GATE N62 GND sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMn6c N62 GATE GND GND sky130_fd_pr__nfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMd6 PG PG VIN VIN sky130_fd_pr__pfet_01v8 w=75 l=20 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
 * VBP bias, 3.5 uA into an L = 2 um diode
 * The Banba units cannot sit on VBP themselves, since 1000 um2 at 0.5 uA per um of
 * width would take 250 uA each. A separate diode of the core's length gives the core
 * 0.5 uA per um of width, scaled with the bandgap current. Its sink stack copies the
-* second stage, so VBP tracks the Banba current over corners.
+* second stage at a ratio of 0.82, so VBP tracks the Banba current over corners.
 XMn7a VBP GATE N71 GND sky130_fd_pr__nfet_01v8 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
 XMn7b N71 GATE N72 GND sky130_fd_pr__nfet_01v8 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
 XMn7c N72 GATE GND GND sky130_fd_pr__nfet_01v8 w=19.7 l=20 ad=5.713 as=5.713 pd=39.98 ps=39.98
@@ -90,7 +148,7 @@ XMd VBP VBP VIN VIN sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=
 XCbp VBP VIN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * start-up reference, one pnp unit at about 0.2 uA
-* Four long devices in series keep the replica current well below the 1.4 uA that Q1
+* Four long devices in series keep the replica current well below the 4 to 6 uA that Q1
 * carries once the loop has started. W = 0.6 um because the ss models reject W = 0.42 um
 * at L = 20 um.
 XMr1 RS1 ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -115,11 +173,13 @@ XMk6 KICK C2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * KICK clamp, a replica of the second stage behind one follower drop
 * Without it the follower drove GATE above its final level and VREF overshot by
 * a third before the slow comparator let go. With the clamp the kick can only bring
-* the second stage to about the comparator's current, and the loop does the rest.
+* the second stage to a small multiple of the comparator's current, and the loop does
+* the rest. The clamp is 0.42 of the second stage's width, so that the kick pulls the
+* gates of seven mirror units down in time for the NCEN-off start-up at ss_hot.
 XMkc1 KICK KICK KC1 GND sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMkc2 KC1 KC1 KC2 GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkc3 KC2 KC1 KC3 GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMkc4 KC3 KC1 GND GND sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMkc2 KC1 KC1 KC2 GND sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMkc3 KC2 KC1 KC3 GND sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMkc4 KC3 KC1 GND GND sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * start-up injection
 * KICK lifts GATE through a follower and pulls PG down through a weak long device.
