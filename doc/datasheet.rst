@@ -910,6 +910,18 @@ hand, and the model carries it in its own resistor. The start-up and transient
 plots are from the benches startup and startup_off (tt and ss_hot), linestep
 (ff_hot, 5 mA) and loadstep (ss_hot), the worst corners of their rows.
 
+With NCEN off and the earlier 1:8 bandgap, the start-up at tt was not monotonic.
+VOUT slewed to 0.93 V at 15 us, fell back to 0.68 V and then followed twice VREF
+to 1.2 V by 25 us. The bandgap's kick let go at 14 us with VREF at 0.43 V, and
+the loop, waking with VOUT at zero and GATE near VIN, overshot its momentary
+target of 2·VREF (0.77 V) before it caught up. Replaying the recorded VREF and
+VBP into the core and output stage gave the same event, and with VREF held at
+0.434 V it still peaked at 1.03 V, so the jump is the loop's own overshoot on
+waking. The bandgap's sag after its release deepened the dip by about 0.11 V.
+With the present bandgap VOUT rises steadily at tt from 17 us to 1.196 V at
+28 us and peaks 0.09 % above its final value (startup_off, signoff sim, core
+extracted).
+
 NCEN toggle
 -----------
 

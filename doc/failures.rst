@@ -384,3 +384,64 @@ from node sets, then converged to the true point (VOUT 1.20118 V against 1.20044
 Of six R3 lengths between 425.4 and 426.9 um, only two let source stepping converge.
 R3 = 426.0 um (VREF 0.5995 V at tt) converges at all four corners and is used.
 The cure is a DC solution that converges without the fallback (review case L5).
+
+Operating point by stepping
+---------------------------
+
+Every operating point of the whole regulator still comes from ngspice's
+pseudo-transient fallback, because gmin stepping fails in 28 of 30 mismatch
+samples at tt and source stepping in 10 (one op per deck, extracted core,
+0.1 mA). Each block alone converges. The bandgap converges by plain Newton
+and by gmin stepping, and the core with the output stage on ideal VREF and VBP
+converges by gmin stepping at any VREF from 0.1 to 1.5 V and by source stepping
+in all 30 samples. With DU1's input on an ideal copy of VREF, gmin stepping of
+the whole regulator converges, and a VCVS copy of the bandgap's own VREF fails
+just as the wire does. So no current flows back into the bandgap. The loop
+cannot follow VREF and VBP as they move along the homotopy.
+
+Source stepping also crosses a real second state of the bandgap. In 3 of 30
+samples, between VIN = 1.21 and 1.26 V, the bandgap can sit with its start-up
+on and VREF near 0.2 V, or released with VREF at 0.33 to 0.48 V, because the
+KICK clamp holds the second stage below the level that the loop reaches by
+itself at that supply. A DC sweep of VIN lands on either state. Without the
+clamp the bandgap alone converges by source stepping in every sample, but the
+whole regulator still falls back in 8 of 30, and the clamp is what keeps VREF
+from overshooting at power-up (review case L1).
+
+Node sets on the ports and labelled nets (design values and exact values),
+larger iteration limits, smaller gmin factors, more gmin and source steps,
+KLU, rshunt and other pivot tolerances were tried, and none cured it. Whether a
+partial node set converges changes from case to case with no pattern. A node set
+of every node converges at once, and a DC sweep from that solution moves
+smoothly, so the DC solution itself is well conditioned. The fallback stays
+until the start-up and the loop are changed together so that the regulator's
+DC path from zero supply has no fold.
+
+PSRR at 1 MHz against the line square wave
+------------------------------------------
+
+At ss_hot and 0.1 mA, GATE follows VIN at 1 MHz as 1.08 with a lead of 9 degrees,
+so the pass device sees 18 % of the ripple on its VSG and PSRR is 14.5 dB.
+Feeding the bandgap from a clean supply (with VBP still following VIN) moves it by
+less than 1.5 dB, so the ripple comes through the core and output stage, not the
+reference. Three changes were tried on the extracted core of that revision, with
+the bandgap of 1:8 units (the psrr and linestep decks of signoff sim, with the
+element values swept in the deck):
+
+- An R-C from GATE to VIN in the output stage (0.5 to 2 pF behind 1 ohm to
+  40 kohm) moved psrr_1m at ss_hot from 14.5 to between 14.3 and 15.6 dB. GATE
+  already overshoots VIN, so more coupling to VIN does not help.
+- The VIN-to-FA feedforward cut from 1.6 to 0.4 pF raised psrr_1m to 24.1 dB at
+  ss_hot, 26.5 dB at tt and 26.0 dB at ff_hot (0.1 mA), but the line square wave
+  rose to 25.2 to 30.6 mV over the four corners at 5 mA, past the 20 mV limit.
+  With 0.6 pF it was 19.5 to 25.1 mV. A direct capacitor from GATE to VIN
+  (0.3 to 1 pF) beside the smaller feedforward made both figures worse.
+- A capacitor from GATE to ground in the output stage (1 pF) raised psrr_1m to
+  19.5 dB at ss_hot, 22.3 dB at tt and 20.7 dB at ff_hot (0.1 mA) by moving a notch
+  close to 1 MHz, but the line square wave rose to 32 to 36 mV with only 0.5 pF.
+
+The line square wave needs GATE to follow the 1 ns edges, which the feedforward
+into FA provides, and the same feedforward leaves GATE ahead of VIN at 1 MHz. FA
+is a low-impedance node, so a passive network into it cannot act on the edges
+and not at 1 MHz. The feedforward stays at 1.6 pF and psrr_1m stays at its
+earlier figure. Raising it needs more loop gain at 1 MHz.
