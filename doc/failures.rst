@@ -278,3 +278,66 @@ law sets exactly at VRC and at the divider (the RC filter, the divider, its
 capacitors and the load) now keep their linear-fit values, and DU2's share is
 taken per volt at VRC, so that the RC node's own fit does not enter it. The error
 is 0.5 dB or less at all four corners.
+
+Core noise bought with area alone
+---------------------------------
+
+The first attempt at the core's noise budget (summer at most 22 uVrms, each pair
+at most 18 uVrms, NCEN on, 100 Hz to 100 kHz) only made devices longer and wider:
+folding sinks W = 180 um, L = 16 um (from 90 and 8), PMOS mirror W = 200 um,
+L = 8 um (from 100 and 4), pair mirrors W = 28 um, L = 12 um (from 14 and 6). On
+the schematic at tt and 0.1 mA the summer fell from 45.3 to 38.0 uVrms and each
+pair from 28.3 to 22.2 uVrms, while the outer loop lost 13.6 degrees (60.9 to
+47.3). The sinks' flicker noise halved (17.9 to 9.0 uVrms each), but their
+channel noise stayed at 21.6 uVrms each. In the kit's models a sink at 16.6 uA
+gives about 2.9 pA/rtHz of channel noise, some 1.6 times 2qI, for any W/L from
+3.75 to 11, and it reaches VOUT divided by the pair's gm (90 uS), so only the
+currents can lower it. The fourfold PMOS mirror also moved the MIRG pole from
+about 8 to 2 MHz, which took 5.7 of the lost degrees, and the longer pair mirror
+took the rest. The tail currents were raised next.
+
+Tail current with Cc at 8 pF
+----------------------------
+
+The second attempt raised the tails to 15 uA and the sinks to 18 uA (1.2 tails),
+which puts Iq at 107 uA at tt. With the pairs at W = 800 um, pair mirrors at
+L = 14 um, sinks at W = 100 um and L = 16 um, Cc at 8 pF and the GATE damping
+resistor at 11 kohm, the schematic at tt and 0.1 mA gave 17.1 uVrms per pair and
+25.1 uVrms for the summer, and the extracted core kept every loop margin at
+55.5 degrees or more. On the extraction, though, the 1 MHz square wave at 5 mA
+reached 24.8 mV pp at ss_cold (16.4 mV on the schematic). With 8 pF on FA the
+feedforward charge from VIN needs (Cc + Cx)/gm of the cascode, about 27 ns
+against 17 ns before, to reach GATE, which is too late to hold VSG at the edge.
+A 2.8 pF feedforward held 5 mA to 17.4 mV, but raised the 0.1 mA square wave to
+19.9 mV at ss_hot and cut PSRR at 1 MHz to 12.2 dB at ss_hot and 0.1 mA (14.5 dB
+before). Cc at 6 pF with the wide pairs left 43.5 degrees at ff_hot and 0.1 mA
+(extraction), because the pairs' larger input capacitance at VFB weakens the
+divider's feedforward zero. The pairs went back to W = 400 um, Cc to 6 pF and
+the feedforward to 2 pF.
+
+Start-up overshoot with long sinks
+----------------------------------
+
+With the sinks at L = 16 um the NCEN-off power-up at ff_hot and 0.1 mA reached
+1.31 V (extraction; limit 1.26 V). The NB line charges the sink gates from 2.8 uA,
+and their 3,200 um² of gate (1,440 um² before) kept the FB sink, and so the PMOS
+mirror, off until about 1 us after the bandgap's first rise. DU1 meanwhile pulled
+its full 15 uA out of FA, and nothing pulled GATE back up. L = 14 um just cleared
+it (VOUT 1.19 V at the turn), so the sinks use L = 12 um, W = 75 um, which costs
+1.4 uVrms in the summer.
+
+Noise targets with the sizes in use
+-----------------------------------
+
+The third attempt is the design in use: tails 15 uA, pairs W = 400 um, pair
+mirrors W = 42 um and L = 12 um, sinks W = 75 um and L = 12 um, PMOS mirror
+W = 70 um and L = 5 um, Cc 6 pF, feedforward 2 pF, damping resistor 14 kohm. On
+the extraction at tt and 0.1 mA the summer gives 27.1 uVrms (44.0 before) and the
+pairs 19.0 and 18.9 uVrms (28.0), so both targets are missed. Channel noise alone
+is 22.3 uVrms in the summer (sinks 13.5 uVrms each, PMOS mirror 8.1 uVrms each)
+and 15.0 uVrms in each pair. The summer's channel noise goes as the sink current
+over the square of the pair's gm, and a sink must carry 1.2 tails, so it falls
+only as one over the tail current. Reaching 22 uVrms would take tails near 23 uA
+and about 140 uA of Iq, above the locked 120 uA. Pair mirrors at L = 14 um gave
+18.5 uVrms per pair but left 49.9 degrees at ff_hot and 0.1 mA, below the 51.7
+degrees the core had before, against 52.4 degrees at L = 12 um.

@@ -12,8 +12,9 @@ XMswn TAILG ON VBP GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMswp TAILG ONB VBP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff TAILG ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 10 uA at the VBP density
-XMtail CS TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail, 15 uA at the VBP density
+* The current sets gm of the pair, which divides the noise of every later stage at VOUT.
+XMtail CS TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * input pair
 * W*L = 100 um2 for offset, L = 0.25 keeps VSG low enough for the tail at 1.59 V
@@ -29,10 +30,12 @@ XM5 OUT GND D1 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 
 XM6 DIODE GND D2 VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load
-* L = 6 for flicker noise, W/L = 2.3 keeps it saturated with OUT near 0.2 V.
-* Longer devices put the mirror pole inside the loop and cost light-load margin.
-XM3 DIODE DIODE GND GND sky130_fd_pr__nfet_01v8 w=14 l=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XM4 OUT DIODE GND GND sky130_fd_pr__nfet_01v8 w=14 l=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* L = 12 for flicker noise, W/L = 3.5 keeps it saturated with OUT near 0.2 V at 7.5 uA.
+* Its pole, near 3 MHz, sits inside the loop. Cc and the GATE damping resistor in the
+* summer were raised to win back the light-load margin it costs, and L = 14 cost 2.5
+* degrees more than they could win back.
+XM3 DIODE DIODE GND GND sky130_fd_pr__nfet_01v8 w=42 l=12 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XM4 OUT DIODE GND GND sky130_fd_pr__nfet_01v8 w=42 l=12 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 
 .ends chotra_erramp

@@ -14,21 +14,23 @@ PDK_ROOT = os.environ["PDK_ROOT"]
 MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 # device sizes, um (W is the total of one schematic device)
-SINK_W, SINK_L = 90, 8                  # XMsa, XMsb
-MIRROR_W, MIRROR_L = 100, 4             # XMpa, XMpb
+SINK_W, SINK_L = 75, 12                 # XMsa, XMsb
+MIRROR_W, MIRROR_L = 70, 5              # XMpa, XMpb
 NCASCODE_W, NCASCODE_L = 40, 0.5        # XMca, XMcb
 PCASCODE_W, PCASCODE_L = 50, 0.5        # XMqa, XMqb
 BIAS_W, BIAS_L = 5, 2                   # XMb1, XMb2
 PCREPLICA_W, PCREPLICA_L = 5, 0.5       # XMpcr
 NCREPLICA_W, NCREPLICA_L = 4, 0.5       # XMncr
 NBCASCODE_W, NBCASCODE_L = 4, 0.5       # XMnbc
-NBREPLICA_W, NBREPLICA_L = 16, 8        # XMnbr
-PCSINK_W, PCSINK_L = 16, 8              # XMpcn
+NBREPLICA_W, NBREPLICA_L = 12, 12       # XMnbr
+PCSINK_W, PCSINK_L = 12, 12             # XMpcn
 RNC_W, RNC_L = 1, 60.4                  # XRnc1 to XRnc3
 RPC_W, RPC_L = 1, 60                    # XRpc1 to XRpc5
-RD_W, RD_L = 1, 11.1                    # XRd
-CC_SIDE = 22.2                          # XCc1 to XCc4
-CX_SIDE = 28.1                          # XCx
+RD_W, RD_L = 1, 40                      # XRd
+CC_SIDE = 22.2                          # XCc1 to XCc6
+CC_UNITS = 6
+CX_SIDE = 22.2                          # XCx1, XCx2
+CX_UNITS = 2
 CG_SIDE = 22.2                          # XCg1, XCg2
 
 # fingers per schematic device in the matched groups
@@ -375,8 +377,10 @@ def main():
     cap_top = channel_bottom - 4.0
     units = {}
     left = 2.0
-    for name, kind in (("Cg1", "cg"), ("Cg2", "cg"), ("Cx", "cx"), (None, None),
-                       ("Cc1", "cc"), ("Cc2", "cc"), ("Cc3", "cc"), ("Cc4", "cc")):
+    cc_names = [f"Cc{index}" for index in range(1, CC_UNITS + 1)]
+    cx_names = [f"Cx{index}" for index in range(1, CX_UNITS + 1)]
+    for name, kind in ([("Cg1", "cg"), ("Cg2", "cg")] + [(cx, "cx") for cx in cx_names] + [(None, None)]
+                       + [(cc, "cc") for cc in cc_names]):
         if name is None:
             left += GROUP_GAP
             continue
@@ -391,18 +395,21 @@ def main():
     builder.box("met4", tabs[0] - 1.0, bar_bottom, tabs[-1] + 1.0, bar_top)
     x = (tabs[0] + tabs[-1]) / 2
     builder.rise("GDAMP", "met4", x - 0.5, x + 0.5, bar_bottom)
-    tabs = [cap_tab(builder, units[name], bar_top) for name in ("Cc1", "Cc2", "Cc3", "Cc4")]
+    tabs = [cap_tab(builder, units[name], bar_top) for name in cc_names]
     builder.box("met4", tabs[0] - 1.0, bar_bottom, tabs[-1] + 1.0, bar_top)
     builder.label("met4_label", "VOUT", tabs[0], (bar_bottom + bar_top) / 2)
-    x = cap_tab(builder, units["Cx"], bar_top)
+    tabs = [cap_tab(builder, units[name], bar_top) for name in cx_names]
+    builder.box("met4", tabs[0] - 1.0, bar_bottom, tabs[-1] + 1.0, bar_top)
+    x = (tabs[0] + tabs[-1]) / 2
     builder.rise("FA", "met4", x - 0.5, x + 0.5, bar_top)
 
     # bottom plates
     plate = units["Cg1"].shapes["met3"][0]
     x = units["Cg1"].shapes["capm"][0].center().x + 5.0
     builder.rise("VIN", "met3", x - PLATE_STRIP_W / 2, x + PLATE_STRIP_W / 2, plate.top - 0.5)
-    plate = units["Cc2"].shapes["met3"][0]
-    x = (units["Cc2"].bbox.right + units["Cc3"].bbox.left) / 2
+    middle = CC_UNITS // 2
+    plate = units[cc_names[middle - 1]].shapes["met3"][0]
+    x = (units[cc_names[middle - 1]].bbox.right + units[cc_names[middle]].bbox.left) / 2
     builder.rise("FA", "met3", x - PLATE_STRIP_W / 2, x + PLATE_STRIP_W / 2, plate.top - 0.5)
 
     builder.draw_rails(0.0, right_edge)
