@@ -263,3 +263,77 @@ P5 are the traps found there.
      - The layout fault is aimed at LVS, whose 1 % tolerance the 3.3 % loss
        exceeds.
      - The fault on lvs in the core's configuration.
+
+The landed regulator, with its core drawn and its model, was read again as a
+whole: the netlists, the layout picture, the datasheet's curves, the noise budget
+by block and a whole CI run. Cases T1 to T6 are its faults. The figures in the
+last column are from the whole run that the README names unless a case says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The model's curves were wrong outside about 1 kHz to 50 kHz. Its PSRR at
+       1 Hz was 59 dB against the transistors' 94 dB at tt, and with NCEN on its
+       noise gain stayed near −30 dB above 50 kHz while the transistors rose to
+       about −2 dB at 2 MHz through VBP.
+     - medium
+     - The model now carries VBP's ripple and noise and their path through the
+       cascode gate line, the sinks and the tails, a VIN-driven current into FA
+       fitted to VOUT's answer below 10 Hz, and VRC's ripple. The fit runs from
+       three starts and keeps the best.
+     - Project rows model_psrr (1 Hz to 10 MHz, at most 3 dB), model_gain (1 Hz
+       to 1 MHz where the transistors' gain is above −30 dB, at most 3 dB) and
+       model_gain_floor (below −30 dB, at most 0.03 of the NCEN-off gain), at
+       every corner, with their tests.
+   * - T2
+     - Every operating point comes from ngspice's pseudo-transient fallback.
+     - medium
+     - Not fixed. Each block converges alone, but the whole regulator defeats gmin
+       stepping because the loop cannot follow VREF and VBP along the homotopy,
+       and source stepping crosses a second DC state of the bandgap start-up at
+       VIN = 1.21 to 1.26 V. The analysis and the cures tried are in the failure
+       notes ("Operating point by stepping").
+     - Pending item op_fallback. Every deck still prints VREF and VRC.
+   * - T3
+     - Output noise was 85 to 94 uVrms against the 60 uVrms stretch row, led by
+       the bandgap below the RC corner (62.1 uVrms at tt).
+     - high for the product
+     - Bandgap with a 1:48 emitter ratio and four mirror units on Q1 (23 uVrms at
+       tt). Pair tails at 12.5 uA, longer pair mirrors and sinks and a smaller
+       PMOS mirror in the core, with Cc, the feedforward and the GATE damping
+       resized for the margins. The summer and the pairs still miss their
+       budget lines (channel noise, which only current lowers), as recorded in
+       the failure notes.
+     - Stretch row noise_uvrms at every corner and both loads, now met; the
+       noise budget by block in the datasheet.
+   * - T4
+     - PSRR at 1 MHz was 14.5 dB at ss_hot and 0.1 mA against 30 dB.
+     - medium
+     - Not raised. GATE runs ahead of VIN at 1 MHz because of the VIN-to-FA
+       feedforward that the binding line square wave needs. Three changes were
+       tried and recorded ("PSRR at 1 MHz against the line square wave").
+     - Stretch row psrr_1m and row vin_square at every corner and load; pending
+       item stretch_psrr_1m.
+   * - T5
+     - The NCEN-off start-up at tt was not monotonic (0.93 V at 15 us, then
+       0.69 V).
+     - low
+     - Explained in the datasheet: the loop overshoots on waking with VOUT at
+       zero. With the present bandgap it rises steadily at tt.
+     - The start-up curve in the datasheet.
+   * - T6
+     - The CI time on record was not measured on an idle machine and had no CPU
+       figure.
+     - medium
+     - The README gives wall time and CPU-minutes of a fresh-clone run with an
+       empty HOME on an otherwise idle machine.
+     - The CI record in the README; pending item ci_time while the budget is
+       missed.

@@ -12,9 +12,9 @@ XMswn TAILG ON VBP GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMswp TAILG ONB VBP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff TAILG ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 15 uA at the VBP density
+* tail, 12.5 uA at the VBP density
 * The current sets gm of the pair, which divides the noise of every later stage at VOUT.
-XMtail CS TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMtail CS TAILG VIN VIN sky130_fd_pr__pfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * input pair
 * W*L = 100 um2 for offset, L = 0.25 keeps VSG low enough for the tail at 1.59 V

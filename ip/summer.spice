@@ -13,7 +13,7 @@ XRnc1 NCS NCR1 GND sky130_fd_pr__res_high_po w=1 l=60.4
 XRnc2 NCR1 NCR2 GND sky130_fd_pr__res_high_po w=1 l=60.4
 XRnc3 NCR2 GND GND sky130_fd_pr__res_high_po w=1 l=60.4
 
-* sink gate line, cascoded replica of the sinks at 1:6.25
+* sink gate line, cascoded replica of the sinks at 1:5.3
 XMnbc NB NC NBS GND sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMnbr NBS NB GND GND sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -27,14 +27,14 @@ XRpc3 PCR2 PCR3 GND sky130_fd_pr__res_high_po w=1 l=60
 XRpc4 PCR3 PCR4 GND sky130_fd_pr__res_high_po w=1 l=60
 XRpc5 PCR4 PCS GND sky130_fd_pr__res_high_po w=1 l=60
 
-* folding sinks, 18 uA each (1.2 DU tails) on one shared gate line
+* folding sinks, 15 uA each (1.2 DU tails) on one shared gate line
 * Long channel because their flicker noise reaches GATE directly. Their channel noise,
-* which leads at this length, falls slowly with W/L, so W/L = 6.25 leaves FA only
+* which leads at this length, falls slowly with W/L, so W/L = 5.3 leaves FA only
 * about 50 mV above VDSAT at tt. The 2.8 uA of the NB line must charge their gates before
 * the bandgap first rises, or DU1 pulls GATE down while the PMOS mirror is still off.
 * With L = 16 the NCEN-off start-up at ff_hot overshot to 1.31 V.
-XMsa FA NB GND GND sky130_fd_pr__nfet_01v8 w=75 l=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMsb FB NB GND GND sky130_fd_pr__nfet_01v8 w=75 l=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMsa FA NB GND GND sky130_fd_pr__nfet_01v8 w=64 l=12 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMsb FB NB GND GND sky130_fd_pr__nfet_01v8 w=64 l=12 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * NMOS cascodes, wide for weak inversion, gm and a low VDSAT above FA
 XMca GATE NC FA GND sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -17,7 +17,7 @@ DEVICES = {
     "pair": ("pfet_01v8", 20, 0.25, 10),
     "pair_dummy": ("pfet_01v8", 20, 0.25, 1),
     "cascode": ("pfet_01v8", 10, 0.25, 4),
-    "tail": ("pfet_01v8", 10, 2, 3),
+    "tail": ("pfet_01v8", 8.34, 2, 3),
     "pswitch": ("pfet_01v8", 1, 0.15, 1),
     "mirror": ("nfet_01v8", 21, 12, 1),
     "nswitch": ("nfet_01v8", 1, 0.15, 1),

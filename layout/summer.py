@@ -14,7 +14,7 @@ PDK_ROOT = os.environ["PDK_ROOT"]
 MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 # device sizes, um (W is the total of one schematic device)
-SINK_W, SINK_L = 75, 12                 # XMsa, XMsb
+SINK_W, SINK_L = 64, 12                 # XMsa, XMsb
 MIRROR_W, MIRROR_L = 70, 5              # XMpa, XMpb
 NCASCODE_W, NCASCODE_L = 40, 0.5        # XMca, XMcb
 PCASCODE_W, PCASCODE_L = 50, 0.5        # XMqa, XMqb

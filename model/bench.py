@@ -24,6 +24,7 @@ SPOT = 1e4
 RC_OHMS = 16e6
 
 CONFIG = ROOT / "signoff" / "chotra.toml"
+VERILOG_A = ROOT / "model" / "chotra.va"
 
 # ngspice as signoff sets it up for the decks
 SPICEINIT = """set num_threads=1
@@ -96,6 +97,20 @@ def nodesets(values):
     return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in values.items() if name not in skip)
 
 
+def parameter_bounds(source):
+    """Lower bounds of the Verilog-A parameters declared from (0:inf) or [0:inf): name, strict."""
+    found = re.findall(r"parameter\s+real\s+(\w+)\s*=[^;]*?from\s*([\(\[])\s*0\s*:\s*inf\s*\)", source)
+    if not found:
+        raise BenchError("the Verilog-A model declares no bounded parameters")
+    return {name: bracket == "(" for name, bracket in found}
+
+
+def outside_bounds(values, bounds):
+    """Names of fitted parameters that the compiled model would reject."""
+    return [name for name, strict in bounds.items()
+            if name in values and (values[name] <= 0 if strict else values[name] < 0)]
+
+
 def check_reference(vref, vrc, where):
     """The pseudo-transient operating point must have started the bandgap and charged the RC copy."""
     if not 0.55 < vref < 0.65 or abs(vrc - vref) > 2e-3:
@@ -115,6 +130,16 @@ print all > op_on.txt
 alter Vncen dc = 0
 op
 print all > op_off.txt
+.endc
+.end
+"""
+
+
+def refine_control(state):
+    ncen = "" if state == "on" else "alter Vncen dc = 0\n"
+    return f""".control
+{ncen}op
+print all > op_{state}_refined.txt
 .endc
 .end
 """
@@ -176,6 +201,12 @@ def simulate_transistors(folder, header, netlist, iload):
     for state, control in (("on", on_control()), ("off", off_control())):
         point = operating_point(folder / f"op_{state}.txt")
         check_reference(point["vref"], point.get("xcore.vrc", float("nan")), f"NCEN {state}")
+
+        # The fallback stops before VRC has quite caught up with VREF, so Newton
+        # finishes from its state and the responses start from that point.
+        run_ngspice(folder, f"refine_{state}.sp", circuit + nodesets(point) + "\n" + refine_control(state))
+        point = operating_point(folder / f"op_{state}_refined.txt")
+        check_reference(point["vref"], point.get("xcore.vrc", float("nan")), f"NCEN {state}, refined")
         text = run_ngspice(folder, f"responses_{state}.sp", circuit + nodesets(point) + "\n" + control)
         for name in ("vref_v", "vout_v"):
             again = echoed(text, name)
@@ -314,7 +345,13 @@ def fit_network(frequency, measured):
     values, residual = network.fit(fitted, frequency[band], start_shape(frequency, measured))
     figure("fit_linear_residual", residual)
     refined = {name: network.refine(start, fitted, frequency[band]) for name, start in network.starts(values).items()}
-    best = min(refined, key=lambda name: refined[name][1])
+    bounds = parameter_bounds(VERILOG_A.read_text())
+    inside = [name for name in refined if not outside_bounds(refined[name][0], bounds)]
+    if not inside:
+        raise BenchError("every start of the refinement left parameters outside the Verilog-A bounds: "
+                         + "; ".join(f"{name}: {', '.join(outside_bounds(refined[name][0], bounds))}"
+                                     for name in refined))
+    best = min(inside, key=lambda name: refined[name][1])
     values, residual = refined[best]
     figure("fit_start", list(refined).index(best))
     figure("fit_residual_db", 20 / math.log(10) * residual)

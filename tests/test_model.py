@@ -255,3 +255,20 @@ def test_ripple_fit():
     assert all(found[key] > 0 for key in network.ripple_keys("bp") if key.endswith(("_a1", "_a2")))
     with pytest.raises(MeasureError):
         fitting.fit_ripple(frequency[:8], {"vin": np.ones(8), "vbp": 1 + ripple[:8], "vref": ripple[:8]}, "bp")
+
+
+def test_fitted_values_are_held_to_the_verilog_a_bounds():
+    source = """
+    parameter real c_damp = 2e-12 from (0:inf);
+    parameter real tau_nb = 1e-9 from [0:inf);
+    parameter real gm2 = 1e-4;
+    """
+    bounds = bench.parameter_bounds(source)
+    assert bounds == {"c_damp": True, "tau_nb": False}
+    assert bench.outside_bounds({"c_damp": 1e-12, "tau_nb": 0.0, "gm2": -1e-4}, bounds) == []
+    assert bench.outside_bounds({"c_damp": -1.2e-13, "tau_nb": 1e-9}, bounds) == ["c_damp"]
+    assert bench.outside_bounds({"c_damp": 0.0, "tau_nb": -1e-12}, bounds) == ["c_damp", "tau_nb"]
+    real = bench.parameter_bounds(bench.VERILOG_A.read_text())
+    assert real["c_damp"] and "tau_damp" in real
+    with pytest.raises(bench.BenchError):
+        bench.parameter_bounds("parameter real gm1 = 1e-4;")
