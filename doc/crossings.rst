@@ -78,3 +78,15 @@ low-supply crossing wants more lift and ff_hot at 1.98 V less, so the miss is
 listed in signoff/pending (crossing_vin_square) rather than kept as a row. The
 lowest phase margin, 48.7° at ss_hot_high, and the longest bandgap start-up,
 36.9 us at fs_hot_low, are met with less margin than at the locked corners.
+
+Line square wave after the noise work
+-------------------------------------
+
+With the quieter bandgap and core (pair tails 12.5 uA, Cc 6 pF, feedforward
+2 pF) only the linestep bench was run again at the seven crossings, on
+2026-12-25 (``signoff sim benches/records.toml linestep``, core extracted, no
+mismatch). At 0.1 mA every crossing stays within 10.7 to 15.0 mV pp. At 5 mA
+ff_hot_low gives 21.3 mV, sf_cold_low 21.2 mV, fs_hot_low 20.0 mV and
+sf_hot_low 19.8 mV, against 20, and the other three 13.9 to 16.6 mV. The four
+locked corners give at most 18.9 mV (ss_hot, 5 mA). The other benches of the
+crossings were not run again.

@@ -547,10 +547,9 @@ Noise budget
 ------------
 
 The budget splits the NCEN-on output noise of the noise bench by block. It
-comes from signoff sim noise, tt, 2026-12-24
-(``signoff sim signoff/chotra.toml noise --corner tt --samples 0``, core
-extracted, bandgap and output on the schematic), whose cut and band figures
-equal those of the whole sign-off run. Each run folder was split by
+comes from ``make budget`` on 2026-12-25, which runs
+``signoff sim signoff/chotra.toml noise --corner tt --samples 0`` (core
+extracted, bandgap and output on the schematic) and splits each run folder with
 measure/budget.py::
 
    python3 -m measure.budget --noise noise_on.txt --rc-ac rc_transfer.txt \
@@ -565,10 +564,7 @@ the summer when one of its terminals is on a net whose name starts with
 xdu1\_, xdu2\_ or xsum\_. No device touches two such nets. The devices on none
 of them (the filter's contact resistances and a few summer bias resistors
 between unnamed nets), with the testbench's source resistors, are listed as
-other. The schematic run of the same bench
-(``signoff sim signoff/chotra.toml noise --corner tt --samples 0 --schematic``),
-split by instance path (xdut.xcore.xdu1 and so on), gives DU1, DU2 and the
-summer within 3 % of the split below.
+other.
 
 .. list-table::
    :header-rows: 1
@@ -580,25 +576,25 @@ summer within 3 % of the split below.
      - 5 mA, nV/rtHz at 10 kHz
      - 5 mA, uVrms 100 Hz to 100 kHz
    * - bandgap (xdut.xbg)
-     - 46.4
-     - 62.1
-     - 46.1
-     - 62.7
+     - 21.3
+     - 23.1
+     - 21.0
+     - 23.1
    * - DU1 (xdut.xcore, nets xdu1\_)
-     - 103.8
-     - 28.0
-     - 103.8
-     - 28.0
+     - 70.8
+     - 20.5
+     - 70.7
+     - 20.5
    * - DU2 (xdut.xcore, nets xdu2\_)
-     - 103.5
-     - 28.0
-     - 103.8
-     - 28.0
+     - 70.5
+     - 20.4
+     - 70.6
+     - 20.4
    * - summer (xdut.xcore, nets xsum\_)
-     - 154.9
-     - 44.0
-     - 155.0
-     - 44.0
+     - 101.7
+     - 29.6
+     - 101.7
+     - 29.5
    * - output stage (xdut.xout)
      - 44.6
      - 14.1
@@ -607,23 +603,29 @@ summer within 3 % of the split below.
    * - RC resistor (by hand)
      - 32.1
      - 20.4
-     - 32.2
+     - 32.1
      - 20.4
    * - other
+     - 0.7
      - 0.6
-     - 0.5
      - 0.6
-     - 0.5
+     - 0.6
    * - total
-     - 225.0
-     - 89.3
-     - 225.2
-     - 89.8
+     - 154.3
+     - 53.5
+     - 154.2
+     - 53.5
 
-The contributions add in power. At 10 kHz the summer leads, followed by the two
-pairs, while in the band the bandgap leads with 48 % of the power, most of it
-below the RC corner. The summer gives 24 %, DU1 and DU2 10 % each, the RC
-resistor 5 % and the output stage (mostly the divider) 2.5 %.
+The contributions add in power. The summer leads with 31 % of the power in the
+band, then the bandgap (19 %), DU1 and DU2 (15 % each), the RC resistor (15 %)
+and the output stage, mostly its divider (7 %). Against the plan's budget the
+bandgap (23.1 against 30 uVrms) and the output stage are inside their lines, and
+the summer (29.6 against 22) and the pairs (20.5 against 18) are not. Their
+channel noise leads, and it reaches VOUT divided by the pairs' gm, so only more
+tail current would lower it, at about one over the current (failure notes,
+"Noise targets with the sizes in use"). The bandgap's share fell from 62.1 uVrms
+with the 1:8 bandgap, because the 1:48 emitter ratio and Q1's fourfold current
+lower both Q1's flicker noise and the PTAT gain that multiplies it.
 
 Open items and missed stretch rows
 ----------------------------------
@@ -966,7 +968,7 @@ Layout
 ------
 
 The core (DU1, DU2, the RC filter and the summer) is drawn by klayout.db scripts
-in layout/ and measures 254.2 × 205.0 um (0.052 mm²). DU1 and DU2 sit side by
+in layout/ and measures 302.2 × 191.6 um (0.058 mm²). DU1 and DU2 sit side by
 side, mirrored about the line between them, each pair in one common-centroid row
 in its own n-well, to the right of the RC filter. The filter's MIM array and
 resistor strip take the upper left, and the summer with Cc, the damped gate

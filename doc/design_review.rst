@@ -176,7 +176,8 @@ Cases L1 to L5 are its faults.
        as a spike at each edge. Near dropout the pass device needs GATE to move
        more than VIN, and the VIN-to-FA feedforward had been sized at tt.
      - medium
-     - The feedforward is now 1.6 pF, set on the extracted core between the
+     - The feedforward was set to 1.6 pF (2 pF since the quieter core of case
+       T3, with Cc at 6 pF), on the extracted core between the
        dropout corners (which need more) and tt and ff_hot at 1.98 V (which
        overshoot with more): 17.4 mV at worst (ff_hot, 5 mA). Three values on
        the schematic and four on the extraction are in the failure notes. The

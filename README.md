@@ -33,11 +33,11 @@ res_xhigh_po against 30 pF of MIM on the chip.
 | Cell | File | Contents |
 |---|---|---|
 | chotra | ip/chotra.spice | the top: bandgap, core, output |
-| chotra_bandgap | ip/bandgap.spice | 0.6 V Banba bandgap, two-stage amplifier, start-up sensed at the VBE node with a clamped kick, VBP bias |
+| chotra_bandgap | ip/bandgap.spice | 0.6 V Banba bandgap with a 1:48 emitter ratio and four mirror units on Q1, two-stage amplifier, start-up sensed at the VBE node with a clamped kick, VBP bias |
 | chotra_core | ip/core.spice, layout/core.py | DU1, DU2, the RC filter and the summer (drawn) |
 | chotra_erramp | ip/erramp.spice, layout/erramp.py | PMOS pair with grounded-gate cascodes and NMOS mirror, used as DU1 and DU2 (drawn) |
 | chotra_rcfilter | ip/rcfilter.spice, layout/rcfilter.py | 22 × 727 kohm res_xhigh_po, 30 × 1 pF MIM (drawn) |
-| chotra_summer | ip/summer.spice, layout/summer.py | folded cascode, Cc, damped GATE capacitor, 1.6 pF VIN feedforward (drawn) |
+| chotra_summer | ip/summer.spice, layout/summer.py | folded cascode, 6 pF Cc, damped GATE capacitor, 2 pF VIN feedforward (drawn) |
 | chotra_output | ip/output.spice | 180 um pass PMOS, 120 kohm divider, EN pull-up and discharge |
 
 ## Layout
@@ -50,7 +50,7 @@ pair is one common-centroid row (dummy, A, B, B, A, dummy) in its own n-well tie
 to the common source, with the NMOS mirror interdigitated below it. The RC filter
 is 22 straight res_xhigh_po segments side by side between two dummies, joined by
 metal, beside a 6 × 5 array of MIM units. The summer's sinks and PMOS mirror are
-interdigitated A B B A. The core measures 254 × 205 um (0.052 mm²), and the
+interdigitated A B B A. The core measures 302 × 192 um (0.058 mm²), and the
 picture below is rendered by layout/core.py.
 
 ![chotra_core layout](doc/chotra_core.png)
