@@ -691,20 +691,23 @@ each its ripple and its noise:
   second-order sections.
 - The bandgap's loop noise (white and flicker) reaches VREF through a
   second-order low-pass near 100 kHz (the bandgap loop). VBP carries share_k of
-  it with a lead at the mirror gate PG's pole (tau_zero, about 1.1 us), because
+  it with a lead at the mirror gate PG's pole (tau_zero, 1.1 to 1.4 us), because
   VBP is copied from the amplifier's output while VREF passes PG. The reference's
   own floor (R3, the VREF mirror) reaches VREF alone, and VBP has noise of its
-  own (its diode and sink stack). VBP's node pole (tau_bp, 40 to 55 ns) filters
+  own (its diode and sink stack). VBP's node pole (tau_bp, 45 to 61 ns) filters
   both of VBP's parts.
-- In the core, VBP moves the NMOS cascodes' gate line by about 1.7 V per volt
-  (k_nc_bp, through the bias device's 60 kohm), so FA and FB follow it while
+- In the core, VBP moves the NMOS cascodes' gate line by about 2.5 V per volt at
+  tt (k_nc_bp, through the bias device's 60 kohm), so FA and FB follow it while
   the cascodes keep their current. What reaches GATE is the current that FA's
   and FB's capacitance (Cc, the feedforward, the cascodes' sources) draws, once
   through the FA cascode and once through the mirror, and the sinks' shared gate
   line and the tails' common mode, also at FA and FB alike. The two sides cancel
-  at GATE but for the mirror's lag (about 30 ns), so VOUT moves 8 mV per volt of
-  VBP at DC and about 1.7 V per volt at 1 MHz. Each pair's common source also
-  couples VBP into VRC (DU2, about 0.2 pF, NCEN on only) and into DU1's input.
+  at GATE but for the mirror's lag (36 to 44 ns), so VOUT moves 13 mV per volt
+  of VBP at DC and 1.9 V per volt at 1 MHz (tt). Each pair's common source also
+  couples VBP into VRC (DU2, about 0.2 pF, NCEN on only) and into DU1's input. A
+  transistor run at tt with each of these on its own copy of VBP puts the gate
+  line first at 1 MHz (2.0 V per volt at VOUT), the two tails together about 20
+  dB lower and the sinks' line 35 dB lower.
 
 So with NCEN on the bandgap noise gain falls to about -35 dB near 50 kHz, where
 the VREF path is cancelled, and rises again to about -2 dB at 2 MHz, where VBP's
@@ -723,11 +726,12 @@ nets, so the same bench runs on the extraction. The fit then goes as follows:
    the damping network's lag times, in which each branch driven by the cascodes'
    gate line is split so that the line's gains come out linearly too.
 2. A Levenberg-Marquardt fit of the responses themselves, weighted towards the
-   nets that the figures read, with VOUT's answer to VIN counted three times and
-   VIN's ripple on VRC counted however small it is. The responses have several
-   minima, so the fit runs from three starts and keeps the best. The RC filter,
-   the divider and the load keep their linear-fit values, because Kirchhoff's
-   law sets them exactly.
+   nets that the figures read, with VOUT's answers to VIN and to VBP (NCEN on)
+   counted three times and VIN's ripple on VRC counted however small it is. The
+   first is the PSRR and the second sets the noise gain above 100 kHz. The
+   responses have several minima, so the fit runs from three starts and keeps
+   the best. The RC filter, the divider and the load keep their linear-fit
+   values, because Kirchhoff's law sets them exactly.
 3. DU2's gm against DU1's, as VOUT per volt at VRC in the closed regulator,
    because a residual near 0.03 needs the ratio to better than 1 %.
 4. GATE's conductance to VIN, to DU1's input behind the loop probe below 10 Hz,
@@ -739,15 +743,16 @@ nets, so the same bench runs on the extraction. The fit then goes as follows:
    and VBP's own noise from the noise at VBP, VREF minus VBP and VOUT, and the
    amplifier's noise from the rest of the transistors' noise at VOUT.
 
-The low-frequency PSRR is what is left of three paths that nearly cancel: twice
-VREF's ripple (VREF moves 86 uV per volt of VIN at tt), VBP's ripple (2.7 mV per
-volt) through the 8 mV per volt from VBP to VOUT, and VIN's own couplings into
-the folding nodes and GATE. Each is about ten times the result (20 uV per volt at
-tt, 94 dB), so no branch fitted to the other responses sets it closely enough.
-The earlier model had no VBP, and its fit left VOUT's answer to VIN out below
-about 3 kHz and VIN's ripple on VRC out entirely, because both move by less than
-a thousandth of GATE. It gave 59 dB at tt. Step 6 sets the one branch that only
-VIN drives to the measured answer.
+The low-frequency PSRR is the sum of three paths: twice VREF's ripple (VREF
+moves 14 uV per volt of VIN at tt), VBP's ripple (2.7 mV per volt) through the
+13 mV per volt from VBP to VOUT, and VIN's own couplings into the folding nodes
+and GATE. At tt VOUT moves 364 uV per volt (68.8 dB), most of it through the
+last path. With the earlier bandgap and core the three nearly cancelled, at 20
+uV per volt (94 dB), and no branch fitted to the other responses set the result
+closely enough. The earlier model had no VBP, and its fit left VOUT's answer to
+VIN out below about 3 kHz and VIN's ripple on VRC out entirely, because both
+move by less than a thousandth of GATE. It gave 59 dB at tt. Step 6 sets the one
+branch that only VIN drives to the measured answer.
 
 The bench compares, against the transistors' .noise and responses:
 
@@ -783,97 +788,107 @@ noise at 10 kHz, with PSRR and the outer loop at 0.1 mA and NCEN on.
      - ss_hot
      - ff_hot
    * - Noise gain, NCEN on (dB)
-     - −24.18 / −24.06
-     - −26.46 / −25.91
-     - −26.37 / −26.14
-     - −21.62 / −21.90
+     - −24.06 / −24.04
+     - −26.26 / −26.14
+     - −26.09 / −25.94
+     - −21.50 / −21.44
    * - Noise gain, NCEN off (dB)
-     - 6.05 / 6.03
-     - 6.05 / 6.03
-     - 6.05 / 6.03
-     - 6.06 / 6.01
+     - 6.04 / 6.01
+     - 6.04 / 6.01
+     - 6.04 / 6.01
+     - 6.04 / 6.00
    * - err_db, the larger difference (dB)
+     - 0.03
      - 0.12
-     - 0.55
-     - 0.23
-     - 0.28
+     - 0.15
+     - 0.06
    * - Cut (dB)
-     - 30.23 / 30.09
-     - 32.50 / 31.94
-     - 32.42 / 32.17
-     - 27.68 / 27.91
+     - 30.10 / 30.05
+     - 32.30 / 32.16
+     - 32.13 / 31.95
+     - 27.54 / 27.44
    * - psrr_err_db, 1 Hz to 10 MHz (dB), where
-     - 1.72, 10 MHz
-     - 1.06, 10 MHz
-     - 1.74, 32 Hz
-     - 0.45, 79 kHz
+     - 0.59, 4 MHz
+     - 0.70, 1.3 kHz
+     - 0.89, 10 MHz
+     - 0.73, 2 MHz
    * - gain_err_db, 1 Hz to 1 MHz (dB), where
-     - 1.70, 316 kHz
-     - 1.26, 316 kHz
-     - 1.77, 251 kHz
-     - 1.35, 158 kHz
+     - 0.87, 1 MHz
+     - 1.31, 316 kHz
+     - 1.34, 251 kHz
+     - 0.94, 316 kHz
    * - gain_floor_err, where
-     - 0.0025, 63 kHz
-     - 0.0028, 40 kHz
-     - 0.0027, 50 kHz
-     - 0.0068, 79 kHz
+     - 0.0009, 50 kHz
+     - 0.0019, 79 kHz
+     - 0.0014, 79 kHz
+     - 0.0025, 79 kHz
    * - PSRR at 1 Hz (dB)
-     - 94.1 / 94.1
-     - 72.2 / 72.2
-     - 110.8 / 111.6
-     - 86.8 / 86.8
+     - 68.8 / 68.8
+     - 59.2 / 59.2
+     - 62.1 / 62.1
+     - 70.4 / 70.4
    * - PSRR at 1 kHz (dB)
-     - 64.0 / 63.5
-     - 61.3 / 61.4
-     - 65.0 / 66.4
-     - 66.0 / 66.1
+     - 68.8 / 69.0
+     - 78.5 / 78.0
+     - 80.0 / 79.4
+     - 70.1 / 70.8
    * - PSRR at 100 kHz (dB)
-     - 35.6 / 35.7
-     - 34.2 / 34.5
-     - 33.1 / 33.3
-     - 38.3 / 38.7
+     - 34.5 / 34.4
+     - 32.3 / 32.0
+     - 31.9 / 31.7
+     - 37.1 / 37.0
    * - PSRR at 1 MHz (dB)
-     - 16.2 / 16.3
-     - 16.0 / 16.2
-     - 14.5 / 14.8
-     - 18.0 / 18.2
+     - 15.7 / 16.0
+     - 15.7 / 16.1
+     - 14.3 / 14.8
+     - 17.0 / 17.0
    * - PSRR at 10 MHz (dB)
-     - 27.2 / 25.5
-     - 29.4 / 28.3
-     - 29.7 / 28.3
-     - 27.5 / 27.1
+     - 24.0 / 23.6
+     - 25.7 / 25.2
+     - 26.2 / 25.3
+     - 24.8 / 24.1
    * - Loop crossover (MHz)
-     - 1.456 / 1.482
-     - 1.304 / 1.316
-     - 1.203 / 1.221
-     - 1.576 / 1.599
+     - 1.214 / 1.320
+     - 1.055 / 1.121
+     - 0.982 / 1.056
+     - 1.365 / 1.430
    * - Phase margin (degrees)
-     - 59.9 / 62.1
-     - 66.8 / 70.0
-     - 62.2 / 65.3
-     - 51.7 / 53.0
+     - 64.3 / 69.0
+     - 70.6 / 76.6
+     - 66.8 / 72.1
+     - 55.6 / 57.1
    * - Fit residual, RMS over the responses (dB)
-     - 2.4
-     - 2.2
-     - 2.6
+     - 3.3
      - 3.4
+     - 3.4
+     - 4.3
 
-Every model row is met at every corner: model_psrr and model_gain with at least
-1.2 dB to spare (limit 3 dB), model_gain_floor at 0.0068 against 0.03, model_err
-at 0.55 dB against 2 dB, and the model's own cut at 27.9 dB (limit 15 dB). The
-loop's crossover agrees to 2 % and the phase margin to within 4 degrees, on the
-optimistic side. The fit residual is larger than the errors in the judged
-figures, because it counts the folding nodes and the nets of the experiments
-that hardly move them, such as FB when DU1's input is driven. The fitted
-parameters are effective values: most sit near their design values (gm1 86.7 uS
-and gm2 84.8 uS at tt, Cc 3.9 pF, the load 199 pF), but the sinks' share of VBP
-and the gate line's gain trade against each other, since both move FA and FB
-alike, so they should not be read as device values.
+Every model row is met at every corner: model_gain with 1.66 dB to spare and
+model_psrr with 2.1 dB (limit 3 dB), model_gain_floor at 0.0025 against 0.03,
+model_err at 0.15 dB against 2 dB, and the model's own cut at 27.4 dB (limit
+15 dB). Between 100 kHz and 1 MHz the model's VOUT per volt of VBP with NCEN on
+is within 0.9 dB of the transistors'. The loop's crossover agrees to 9 % and
+the phase margin to within 6 degrees, both on the optimistic side. The fit
+residual is larger than the errors in the judged figures, because it counts the
+folding nodes and the nets of the experiments that hardly move them, such as FB
+when DU1's input is driven, and it counts VOUT's answers to VIN and VBP three
+times. The fitted parameters are effective values: most sit near their design
+values (gm1 103 uS and gm2 108 uS at tt, Cc 5.4 pF, the load 198 pF), but the
+sinks' share of VBP and the gate line's gain trade against each other, since
+both move FA and FB alike, so they should not be read as device values.
+
+With NCEN off the model's VBP path is less exact. The transistors' VOUT per volt
+of VBP at DC changes sign with NCEN (13 mV per volt with it on, about −26 mV
+per volt with it off at tt), while the network has one DC path for both states.
+The fit follows the NCEN-on state, so with NCEN off the model's VBP path has the
+wrong sign below about 10 kHz and is 2.8 to 6.5 dB high between 100 kHz and
+1 MHz. The NCEN-off noise gain is set by VREF's path and stays within 0.53 dB
+of the transistors' over the band.
 
 The planted DU2 input swap (tests/faults/du2_inputs_swapped.patch) is fitted
 like any other netlist, so the model follows the transistors (model_err 0.02 dB,
-model_psrr 1.80 dB, model_gain 0.40 dB at tt), but the model's own cut drops to
-−5.98 dB against the transistors' −5.95 dB, and the fault fails model_cut. This
+model_psrr 1.99 dB, model_gain 0.64 dB at tt), but the model's own cut drops to
+−5.97 dB against the transistors' −5.95 dB, and the fault fails model_cut. This
 run was made by ``signoff sim`` on a patched copy at tt on 2026-12-25, and the
 whole sign-off run repeats it at every corner. With the swap no transistor gain
 falls below -30 dB, so model_gain_floor has no point to judge and prints 0.

@@ -508,3 +508,44 @@ only as one over the tail current. Reaching 22 uVrms would take tails near 23 uA
 and about 140 uA of Iq, above the locked 120 uA. Pair mirrors at L = 14 um gave
 18.5 uVrms per pair but left 49.9 degrees at ff_hot and 0.1 mA, below the 51.7
 degrees the core had before, against 52.4 degrees at L = 12 um.
+
+Model noise gain with the quieter core
+--------------------------------------
+
+With the quieter bandgap and core the model's NCEN-on noise gain missed the
+transistors' by 3.09 dB at ff_hot (316 kHz), 3.26 dB at tt (316 kHz), 3.48 dB at
+ss_hot (251 kHz) and 4.76 dB at ss_cold (1 MHz), against 1.75 to 2.66 dB with the
+earlier core (signoff sim model, four corners, core extracted, bandgap and output
+on the schematic). The model's noise sources, passed through the transistors' own
+paths to VOUT, gave the transistors' noise gain to within about 1 dB, so the
+sources were not the cause. VOUT's answer to VBP was. Between 100 kHz and 1 MHz
+it was 1.2 to 2.4 dB high at tt, ss_hot and ff_hot, and up to 4.8 dB low with
+23 degrees of phase at ss_cold. A transistor run at tt with the tails, the
+cascode gate bias and the sink gate bias each on its own copy of VBP showed the
+cascode gate line setting the path (2.0 V per volt at 1 MHz), with the tails
+about 20 dB lower. The model had the gate line 1.2 dB high and the tails 13 dB
+low. The refinement counted this response as one of 79, and it settled where
+the sinks' line (g_nb = −615 uS at tt) cancelled most of the gate line, which
+left FA and FB 10 dB short in the same excitation.
+
+Three changes were tried, each refitted to the same runs with the network in
+Python (which the Verilog-A model follows to 0.01 dB):
+
+- VOUT's answer to VBP counted three times in both NCEN states. model_gain was
+  2.01 to 2.91 dB (ss_hot worst) and model_psrr up to 2.40 dB (ss_cold, 1 kHz).
+  The transistors' VOUT per volt of VBP at DC changes sign with NCEN (13 mV per
+  volt on, −26 mV per volt off at tt), but the network has one DC path for both
+  states, so the fit could not follow both. Separate tail couplings for DU1 and
+  DU2, or a DC tail conductance for each NCEN state, left model_psrr at 6.3 dB
+  and 4.9 dB at worst.
+- A conductance at FB for DU2's own output, switched by NCEN. The DC path then
+  matched in both states and the fit residual fell from 2.5 to 3.2 dB RMS to
+  0.9 to 1.8 dB, but model_gain was 1.83 to 2.39 dB and model_psrr 2.36 dB (tt,
+  10 MHz). With VOUT's answer to VBP counted three times on top, model_psrr
+  reached 3.07 dB at ss_cold (10 MHz).
+- VOUT's answer to VBP counted three times with NCEN on only. This went in.
+  model_gain is 0.87 to 1.34 dB, model_psrr 0.59 to 0.89 dB and model_err 0.03
+  to 0.15 dB (signoff sim model, four corners). Weights of 2 and 5 gave
+  model_gain of 0.95 to 1.49 dB and 0.95 to 2.04 dB. The NCEN-off VBP path is
+  now 2.8 to 6.5 dB high between 100 kHz and 1 MHz, which moves the NCEN-off
+  noise gain by at most 0.53 dB.

@@ -411,8 +411,11 @@ def predict(values, frequency, experiment):
 WEIGHTS = {"vrc": 1.0, "fa": 0.3, "fb": 0.3, "gate": 1.0, "vout": 1.0, "fbo": 1.0, "fbi": 1.0}
 
 # VOUT's answer to VIN is the PSRR that the model is judged on, and above a few MHz it is what
-# is left of VIN minus GATE, so it counts more than the nets it follows from
-EMPHASIS = {"Vsup": {"vout": 3.0}}
+# is left of VIN minus GATE, so it counts more than the nets it follows from. VOUT's answer to
+# VBP with NCEN on carries the bandgap's noise above 100 kHz, and counted once it came out 2 to
+# 5 dB off there. With NCEN off VREF's path sets the noise gain. Counting VBP's answer more in
+# both states left the NCEN-on one 1 to 2 dB off, so NCEN off stays at one.
+EMPHASIS = {"Vsup": {"vout": 3.0}, "Ibp": {"vout": 3.0}}
 
 # VIN's ripple on VRC is a few parts in ten thousand, yet DU2 turns it into PSRR, so it counts
 COUNTED = {"Vsup": ("vrc",)}

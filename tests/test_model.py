@@ -95,6 +95,21 @@ def test_refine_moves_a_wrong_start_back():
     assert values["k_nc_bp"] == pytest.approx(truth["k_nc_bp"], rel=1e-3)
 
 
+def test_refine_counts_vout_against_vin_and_vbp_three_times():
+    # VOUT doubled in one excitation at a time, the fit's start unmoved and every net counted: the
+    # residual is three times as large for the supply and bias-line drives as for the loop probe
+    truth = design(tau_nc=20e-9, tau_nb=100e-9)
+    residuals = {}
+    for source in ("Vsup", "Ibp", "Vfb", "Ibp_off"):
+        experiments = synthetic(truth)
+        entry = next(entry for entry in experiments if entry["source"] == source)
+        entry["vout"] = 2 * entry["vout"]
+        residuals[source] = network.refine(truth, experiments, FREQUENCY, iterations=0, relevance=0, pull=0)[1]
+    assert residuals["Vsup"] == pytest.approx(3 * residuals["Vfb"], rel=1e-6)
+    assert residuals["Ibp"] == pytest.approx(3 * residuals["Vfb"], rel=1e-6)
+    assert residuals["Ibp_off"] == pytest.approx(residuals["Vfb"], rel=1e-6)
+
+
 def test_fast_solution_equals_the_branch_sums():
     # the cached per-parameter equations give the same voltages as the branch list summed directly
     values = design(g_nb=-200e-6, c_tail=1e-12)
