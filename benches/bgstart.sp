@@ -15,6 +15,11 @@ Xcore vin 0 vbp ncen vref vref core_gate core_out chotra_core
 Cgate core_gate 0 1p
 Ccore core_out 0 200p
 
+* DC path for the core's VOUT node, which otherwise touches only capacitors. With it
+* floating the matrix is singular, and a bandgap that never starts kept the
+* pseudo-transient operating point busy for tens of minutes at ss_hot.
+Rcore core_out 0 100Meg
+
 * carry parameters into the control block
 Vtramp tramp_node 0 {tramp}
 Rtramp tramp_node 0 1Meg

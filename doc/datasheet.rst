@@ -129,13 +129,11 @@ recorded in doc/crossings.rst.
 Results
 -------
 
-Every transistor figure in the table comes from the whole sign-off run of
-2026-12-24 at revision 774b2d9, run in a fresh clone as CI runs it. It ended in
-SIGNOFF PASS, with all 27 binding rows met (model_err among them), both stretch
-rows missed and all three planted faults caught. Every transistor figure equals
-that of the earlier whole run at revision be1d58d. The model changed after that
-run, so the model rows (source M) are from ``signoff sim`` of the model bench at
-the four corners on 2026-12-25. The Source column names the netlist of each row:
+Every figure in the table comes from the whole sign-off run of 2026-12-25 at
+revision 81c2eee, run by ``.ci/run`` in a fresh clone with an empty HOME. It
+ended in SIGNOFF PASS, with every binding and project row met, the output-noise
+stretch row met, PSRR at 1 MHz (the other stretch row) missed and all three
+planted faults caught. The Source column names the netlist of each row:
 
 - E: core extracted (Magic, with parasitic capacitance), bandgap and output on
   the schematic with estimated wire loads. No row was run with every block
@@ -167,279 +165,281 @@ is on unless a row says otherwise.
      - Status
    * - vout_min: VOUT, lowest over load 0.1 to 5 mA
      - ≥ 1.152 V
-     - 1.1994 V (lowest of 1.62, 1.8, 1.98 V)
-     - 1.1939 V
-     - ff_hot, 1.8 V
-     - 41.9 mV
+     - 1.1988 V (lowest of 1.62, 1.8, 1.98 V)
+     - 1.1975 V
+     - ff_hot, 1.62 V
+     - 45.5 mV
      - E
      - met
    * - vout_max: VOUT, highest over load
      - ≤ 1.248 V
-     - 1.2007 V (highest of 1.62, 1.8, 1.98 V)
-     - 1.2036 V
-     - ss_cold, 1.62 V
-     - 44.4 mV
+     - 1.1996 V (highest of 1.62, 1.8, 1.98 V)
+     - 1.2003 V
+     - ss_hot, 1.62 V
+     - 47.7 mV
      - E
      - met
    * - vout_min_mc: VOUT lowest, mismatch
      - ≥ 1.152 V
-     - 1.1798 to 1.2161 V
-     - 1.1798 V
-     - tt, 1.62 V, sample 13
-     - 27.8 mV
+     - 1.1881 to 1.2092 V
+     - 1.1881 V
+     - tt, 1.62 V, sample 18
+     - 36.1 mV
      - E
      - met
    * - vout_max_mc: VOUT highest, mismatch
      - ≤ 1.248 V
-     - 1.1805 to 1.2168 V
-     - 1.2168 V
-     - tt, 1.62 V, sample 10
-     - 31.2 mV
+     - 1.1887 to 1.2101 V
+     - 1.2101 V
+     - tt, 1.62 V, sample 25
+     - 37.9 mV
      - E
      - met
    * - nc_cut: bandgap noise at VOUT at 10 kHz, NCEN off over NCEN on
      - ≥ 15 dB
-     - 30.23, 30.28 dB
-     - 27.68 dB
+     - 30.09, 30.20 dB
+     - 27.54 dB
      - ff_hot, 0.1 mA
-     - 12.68 dB
+     - 12.54 dB
      - E
      - met
    * - nc_cut_mc: the same, mismatch
      - ≥ 15 dB
-     - 26.10 to 30.59 dB
-     - 26.10 dB
-     - tt, 0.1 mA, sample 8
-     - 11.10 dB
+     - 26.47 to 30.51 dB
+     - 26.47 dB
+     - tt, 0.1 mA, sample 6
+     - 11.47 dB
      - E
      - met
    * - noise_uvrms: output noise 100 Hz to 100 kHz (stretch)
      - ≤ 60 uVrms
-     - 89.31, 89.76 uVrms
-     - 93.70 uVrms
-     - ff_hot, 5 mA
-     - −33.70 uVrms
+     - 53.45, 53.46 uVrms
+     - 56.14 uVrms
+     - ss_hot, 5 mA
+     - 3.86 uVrms
      - E
-     - missed
+     - met
    * - psrr_1k: PSRR at 1 kHz
      - ≥ 40 dB
-     - 63.96, 60.76 dB
-     - 52.18 dB
+     - 68.81, 62.80 dB
+     - 54.89 dB
      - ss_cold, 5 mA
-     - 12.18 dB
+     - 14.89 dB
      - E
      - met
    * - psrr_100k: PSRR at 100 kHz
      - ≥ 20 dB
-     - 35.58, 36.22 dB
-     - 33.13 dB
+     - 34.49, 34.98 dB
+     - 31.92 dB
      - ss_hot, 0.1 mA
-     - 13.13 dB
+     - 11.92 dB
      - E
      - met
    * - psrr_1m: PSRR at 1 MHz (stretch)
      - ≥ 30 dB
-     - 16.24, 18.53 dB
-     - 14.53 dB
+     - 15.66, 17.56 dB
+     - 14.27 dB
      - ss_hot, 0.1 mA
-     - −15.47 dB
+     - −15.73 dB
      - E
      - missed
    * - vin_square: VOUT under a 50 mV pp, 1 MHz square on VIN through
        1 ohm, 1 ns edges
      - ≤ 20 mV pp
-     - 14.44, 16.33 mV
-     - 17.42 mV
-     - ff_hot, 5 mA
-     - 2.58 mV
+     - 14.50, 14.84 mV
+     - 18.94 mV
+     - ss_hot, 5 mA
+     - 1.06 mV
      - E
      - met
    * - load_dip: VOUT dip, load step 0.5 to 3 mA in 1 us
      - ≤ 150 mV
-     - 14.50 mV
-     - 18.78 mV
+     - 12.33 mV
+     - 15.96 mV
      - ss_hot
-     - 131.2 mV
+     - 134.0 mV
      - E
      - met
    * - loop_pm: phase margin, outer and inner loop
      - ≥ 45°
-     - 60.0° and 74.2° (0.1 mA), 89.9° and 56.0° (5 mA)
-     - 51.7°
-     - ff_hot, 0.1 mA, outer
-     - 6.7°
+     - 64.4° and 77.8° (0.1 mA), 82.3° and 55.3° (5 mA)
+     - 55.3°
+     - tt, 5 mA, inner
+     - 10.3°
      - E
      - met
    * - bg_pm: bandgap amplifier phase margin
      - ≥ 45°
      - 58.5°
-     - 57.7°
-     - ff_hot
-     - 12.7°
+     - 58.5°
+     - tt
+     - 13.5°
      - B
      - met
    * - settle_on: VOUT within 1 % after a 10 us VIN ramp
      - ≤ 4 ms
-     - 2.344, 2.375 ms
-     - 3.066 ms
+     - 2.350, 2.378 ms
+     - 3.070 ms
      - ss_hot, 5 mA
-     - 0.934 ms
+     - 0.930 ms
      - E
      - met
    * - settle_off: the same, NCEN off
      - ≤ 50 us
-     - 24.38, 24.35 us
-     - 44.70 us
+     - 33.06, 33.07 us
+     - 45.73 us
      - ss_hot, 0.1 mA
-     - 5.30 us
+     - 4.27 us
      - E
      - met
    * - bg_start: VREF within 1 % after the VIN ramp ends
      - ≤ 40 us
-     - 14.23, 0 us
-     - 34.29 us
+     - 22.61, 0 us
+     - 35.35 us
      - ss_hot, 10 us ramp
-     - 5.71 us
+     - 4.65 us
      - E
      - met
    * - function_tt: VOUT at the end of a power-up, tt
      - 1.152 to 1.248 V
-     - 1.2001, 1.1997 V
-     - 1.1997 V
+     - 1.1989, 1.1984 V
+     - 1.1984 V
      - tt, 5 mA
-     - 47.7 mV
+     - 46.4 mV
      - E
      - met
    * - function: the same at every corner
      - 1.152 to 1.248 V
-     - 1.2001, 1.1997 V
-     - 1.1937 V
+     - 1.1989, 1.1984 V
+     - 1.1973 V
      - ff_hot, 5 mA
-     - 41.7 mV
+     - 45.3 mV
      - E
      - met
    * - iq: quiescent current at 0.1 mA, load excluded (tt only)
      - ≤ 120 uA
-     - 93.03 uA
-     - 93.03 uA
+     - 107.3 uA
+     - 107.3 uA
      - tt
-     - 26.97 uA
+     - 12.7 uA
      - E
      - met
    * - model_err: model against transistors, bandgap noise gain at
        10 kHz, NCEN on and off
      - ≤ 2 dB
-     - 0.12 dB
-     - 0.55 dB
-     - ss_cold
-     - 1.45 dB
+     - 0.03 dB
+     - 0.15 dB
+     - ss_hot
+     - 1.85 dB
      - M
      - met
    * - bg_start_offset: bg_start with the bandgap amplifier's offset
        forced to ±1 mV (project)
      - ≤ 40 us
-     - 13.85 us (−1 mV), 14.63 us (+1 mV), 10 us ramp
-     - 34.73 us
+     - 22.45 us (−1 mV), 22.78 us (+1 mV), 10 us ramp
+     - 35.58 us
      - ss_hot, +1 mV, 10 us ramp
-     - 5.27 us
+     - 4.42 us
      - E
      - met
    * - startup_peak: highest VOUT during the VIN ramp (project)
      - ≤ 1.26 V
-     - 1.2001, 1.1997 V
-     - 1.2035 V
-     - ss_cold, 0.1 mA
-     - 56.5 mV
+     - 1.1989, 1.1985 V
+     - 1.1995 V
+     - ss_hot, 0.1 mA
+     - 60.5 mV
      - E
      - met
    * - startup_off_peak: the same, NCEN off (project)
      - ≤ 1.26 V
-     - 1.1934, 1.1936 V
-     - 1.2027 V
-     - ff_hot, 0.1 mA
-     - 57.3 mV
+     - 1.1975, 1.1967 V
+     - 1.2013 V
+     - ff_hot, 5 mA
+     - 58.7 mV
      - E
      - met
    * - enable_peak: highest VOUT after EN rises, NCEN on and off (project)
      - ≤ 1.26 V
-     - 1.2005 V (highest of four)
+     - 1.1995 V (highest of four)
      - 1.2042 V
-     - ss_cold, 0.1 mA, NCEN on
+     - ff_hot, 0.1 mA
      - 55.8 mV
      - E
      - met
    * - enable_settle_on: VOUT within 1 % after EN rises (project)
      - ≤ 4 ms
-     - 2.368, 2.329 ms
-     - 3.023 ms
-     - ss_hot, 5 mA
-     - 0.977 ms
+     - 2.323, 2.324 ms
+     - 3.029 ms
+     - ss_cold, 5 mA
+     - 0.971 ms
      - E
      - met
    * - enable_settle_off: the same, NCEN off (project)
      - ≤ 50 us
-     - 23.89, 24.37 us
-     - 37.45 us
-     - ss_hot, 5 mA
-     - 12.55 us
+     - 25.28, 25.02 us
+     - 37.48 us
+     - ss_hot, 0.1 mA
+     - 12.52 us
      - E
      - met
    * - bg_start_peak: highest VREF during the VIN ramp (project)
      - ≤ 0.63 V
-     - 0.5982, 0.6106 V
-     - 0.6190 V
+     - 0.5986, 0.6013 V
+     - 0.6104 V
      - ff_hot, 1 ms ramp
-     - 11.0 mV
+     - 19.6 mV
      - E
      - met
    * - model_cut: the model's own cut at 10 kHz, 0.1 mA (project)
      - ≥ 15 dB
-     - 30.09 dB
-     - 27.91 dB
+     - 30.05 dB
+     - 27.44 dB
      - ff_hot
-     - 12.91 dB
+     - 12.44 dB
      - M
      - met
    * - model_psrr: model against transistors, PSRR from 1 Hz to 10 MHz,
        0.1 mA (project)
      - ≤ 3 dB
-     - 1.72 dB
-     - 1.74 dB
+     - 0.59 dB
+     - 0.89 dB
      - ss_hot
-     - 1.26 dB
+     - 2.11 dB
      - M
      - met
    * - model_gain: model against transistors, noise gain from 1 Hz to
        1 MHz where the transistors' is above -30 dB, NCEN on and off
        (project)
      - ≤ 3 dB
-     - 1.70 dB
-     - 1.77 dB
+     - 0.87 dB
+     - 1.34 dB
      - ss_hot
-     - 1.23 dB
+     - 1.66 dB
      - M
      - met
    * - model_gain_floor: the same below -30 dB, as a share of the
        transistors' NCEN-off gain (project)
      - ≤ 0.03
+     - 0.0009
      - 0.0025
-     - 0.0068
      - ff_hot
-     - 0.0232
+     - 0.0275
      - M
      - met
 
 A bandgap start-up of 0 us means that VREF was already inside its 1 % window
 when the 1 ms ramp ended. The two stretch rows are printed and gate nothing.
-The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt.
+The outer loop crosses 0 dB at 1.21 MHz (0.1 mA) and 1.27 MHz (5 mA) at tt and
+at 0.98 MHz at ss_hot, where its gain at 100 kHz is 19.8 dB (5 mA).
 
 The drawn core also has a row of its own, run on its extraction alone by
 ``signoff run signoff/core.toml`` in the same CI run (SIGNOFF PASS, with
 DRC and LVS clean on all four drawn cells): GATE's response to VREF at 10 kHz
-with NCEN off over NCEN on is 29.8 dB at tt and 27.4 dB at ff_hot (0.1 mA),
-against at least 20 dB. Over 300 mismatch samples at tt the cut has a mean of
-29.59 dB, a sigma of 1.10 dB and a worst sample of 24.22 dB at 0.1 mA
-(``make mismatch``, recorded in doc/mismatch.rst).
+with NCEN off over NCEN on is CORE_CUT_FIGURES, against at least 20 dB. Over
+300 mismatch samples at tt, with the earlier 1:8 bandgap and core, the cut had a
+mean of 29.59 dB, a sigma of 1.10 dB and a worst sample of 24.22 dB at 0.1 mA
+(``make mismatch``, recorded in doc/mismatch.rst); it was not run again on the
+quieter circuit.
 
 From bipolar microfarads to SKY130
 ----------------------------------
@@ -631,7 +631,7 @@ Open items and missed stretch rows
 ----------------------------------
 
 These are the items of signoff/pending, each with its figure from the whole
-sign-off run of 2026-12-24 or from the run that the item names.
+sign-off run of 2026-12-25 or from the run that the item names.
 
 .. list-table::
    :header-rows: 1
@@ -640,34 +640,30 @@ sign-off run of 2026-12-24 or from the run that the item names.
    * - Item
      - Figure
      - Cause
-   * - noise_uvrms (stretch)
-     - 93.70 uVrms at ff_hot, 5 mA (85.31 to 93.70 over the corners, 89.31 at
-       tt), against 60
-     - The bandgap's own noise (1.5 uV/rtHz at VOUT at 10 kHz with NCEN off)
-       passes below the 330 Hz corner, where the compensation cannot act. It
-       gives 48 % of the noise power in the band and the summer another 24 %
-       (see "Noise budget"). The RC resistor adds 32 to 39 nV/rtHz at VOUT by
-       hand.
    * - psrr_1m (stretch)
-     - 14.53 dB at ss_hot, 0.1 mA (14.53 to 20.50 over the corners, 16.24 at
+     - 14.27 dB at ss_hot, 0.1 mA (14.27 to 19.28 over the corners, 15.66 at
        tt), against 30
-     - The 1.6 pF VIN-to-FA feedforward that holds the line square wave costs
-       3.6 dB here (14.3 dB with it and 17.9 dB with 1.2 pF at ss_hot, on the
-       schematic). The extraction costs almost nothing more.
+     - GATE runs ahead of VIN at 1 MHz (1.08 with a lead of 9 degrees at
+       ss_hot) because of the VIN-to-FA feedforward that the line square wave
+       needs. Cutting the feedforward to 0.4 pF gave 24 to 26.5 dB but a square
+       wave of 25 to 31 mV, and neither a GATE capacitor to VIN nor one to
+       ground could stand in for it (failure notes, "PSRR at 1 MHz against the
+       line square wave").
    * - crossing_vin_square
-     - 20.1 mV pp at 5 mA at ff, 70 C, 1.62 V and at sf, 0 C, 1.62 V, against
-       20 (make crossings)
+     - 21.3 mV pp at 5 mA at ff, 70 C, 1.62 V and 21.2 mV pp at sf, 0 C,
+       1.62 V, against 20 (linestep at the seven crossings)
      - No single feedforward value holds both this fast low-supply crossing,
        which wants more lift, and ff_hot at 1.98 V, which wants less. The four
-       locked corners are met (17.4 mV at worst).
+       locked corners are met (18.9 mV at worst).
+   * - op_fallback
+     - every operating point of the whole regulator
+     - The whole regulator defeats gmin and source stepping although each
+       block converges alone, so ngspice's pseudo-transient fallback finds
+       every operating point (failure notes, "Operating point by stepping").
+       Where it stops, VRC sits up to 0.35 mV below VREF at tt.
    * - ci_time
-     - 50 minutes of wall time and 317 CPU-minutes for one CI run with the model
-       bench (49 to 52 minutes in two runs before it), against the 30 minutes
-       aimed at
-     - Operating points that converge only by the pseudo-transient fallback
-       (review case L5) and the bandgap's 1 ms start-up ramps at ff_hot and
-       ss_hot. A coarser fallback step moved the bandgap's operating point and
-       was withdrawn.
+     - CI_TIME_FIGURE
+     - CI_TIME_CAUSE
 
 Model
 -----

@@ -549,3 +549,14 @@ Python (which the Verilog-A model follows to 0.01 dB):
   model_gain of 0.95 to 1.49 dB and 0.95 to 2.04 dB. The NCEN-off VBP path is
   now 2.8 to 6.5 dB high between 100 kHz and 1 MHz, which moves the NCEN-off
   noise gain by at most 0.53 dB.
+
+Floating node in the bandgap start-up bench
+-------------------------------------------
+
+With the quieter bandgap, the planted start-up fault's bgstart runs at ss_hot had
+not finished after 15 minutes. The bench loads the bandgap with the core, whose
+VOUT node touches only Cc and a 200 pF load, so the matrix is singular at DC
+("check node core_out"). For a bandgap that never starts, ngspice's
+pseudo-transient operating point then crawled along. A 100 Mohm resistor from
+that node to ground gives it a DC path, and the faulted run takes 5 s and still
+holds VREF at zero. The bench's own figures moved by 0.02 us at most.

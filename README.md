@@ -68,64 +68,61 @@ picture below is rendered by layout/core.py.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/chotra.toml` of
-2026-12-24 at revision 774b2d9, run in a fresh clone as CI runs it (SIGNOFF PASS,
-27 of 27 rows, faults 3 of 3). Every transistor figure equals that of the earlier
-whole run at be1d58d. In these runs the drawn core is extracted (Magic,
-with parasitic capacitance) and the bandgap and output stage are simulated from
-their schematics with estimated wire loads. signoff reports such a mixed netlist
-as "on the schematic"; no row was run with every block extracted. The typical
-column is tt (1.8 V, 27 C); the worst column is the worst over tt, ss_cold,
-ss_hot and ff_hot and every load and supply that the row names. The mismatch rows
-use 30 fixed-seed samples at tt. NCEN is on unless a row says otherwise.
+2026-12-25 at revision 81c2eee, run by `.ci/run` in a fresh clone with an empty
+HOME (SIGNOFF PASS, every binding and project row met, faults 3 of 3). In this
+run the drawn core is extracted (Magic, with parasitic capacitance) and the
+bandgap and output stage are simulated from their schematics with estimated
+wire loads. signoff reports such a mixed netlist as "on the schematic"; no row
+was run with every block extracted. The typical column is tt (1.8 V, 27 C); the
+worst column is the worst over tt, ss_cold, ss_hot and ff_hot and every load and
+supply that the row names. The mismatch rows use 30 fixed-seed samples at tt.
+NCEN is on unless a row says otherwise. Two tt figures are at 0.1 mA and 5 mA.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| VOUT over load and VIN | 1.152 to 1.248 V | 1.1994 to 1.2007 V | 1.1939 V ff_hot 1.8 V; 1.2036 V ss_cold 1.62 V | met |
-| VOUT, mismatch | 1.152 to 1.248 V | 1.1798 to 1.2168 V | | met |
-| Bandgap noise cut at 10 kHz | ≥ 15 dB | 30.2 dB (0.1 mA), 30.3 dB (5 mA) | 27.7 dB ff_hot 0.1 mA | met |
-| Bandgap noise cut, mismatch | ≥ 15 dB | 26.1 to 30.6 dB | | met |
-| PSRR at 1 kHz | ≥ 40 dB | 64.0 dB, 60.8 dB | 52.2 dB ss_cold 5 mA | met |
-| PSRR at 100 kHz | ≥ 20 dB | 35.6 dB, 36.2 dB | 33.1 dB ss_hot 0.1 mA | met |
-| Line square wave, 50 mV pp at 1 MHz | ≤ 20 mV pp | 14.4 mV, 16.3 mV | 17.4 mV ff_hot 5 mA | met |
-| Load step 0.5 to 3 mA in 1 us | ≤ 150 mV | 14.5 mV | 18.8 mV ss_hot | met |
-| Loop phase margin, outer and inner | ≥ 45° | 60.0° and 74.2° (0.1 mA), 89.9° and 56.0° (5 mA) | 51.7° ff_hot 0.1 mA | met |
-| Bandgap amplifier phase margin | ≥ 45° | 58.5° | 57.7° ff_hot | met |
-| Start-up to 1 %, NCEN on | ≤ 4 ms | 2.34 ms, 2.37 ms | 3.07 ms ss_hot 5 mA | met |
-| Start-up to 1 %, NCEN off | ≤ 50 us | 24.4 us | 44.7 us ss_hot 0.1 mA | met |
-| Bandgap start-up, 10 us and 1 ms ramps | ≤ 40 us | 14.2 us | 34.3 us ss_hot | met |
-| Whole regulator from power-up (function_tt, function) | 1.152 to 1.248 V | 1.1997 to 1.2001 V | 1.1937 V ff_hot 5 mA | met |
-| Quiescent current at 0.1 mA | ≤ 120 uA (tt) | 93.0 uA | | met |
-| Output noise, 100 Hz to 100 kHz (stretch) | ≤ 60 uVrms | 89.3 uVrms, 89.8 uVrms | 93.7 uVrms ff_hot 5 mA | missed |
-| PSRR at 1 MHz (stretch) | ≥ 30 dB | 16.2 dB, 18.5 dB | 14.5 dB ss_hot 0.1 mA | missed |
-| Model against transistors, noise gain at 10 kHz, NCEN on and off | ≤ 2 dB | 0.36 dB | 0.47 dB ss_hot | met |
+| VOUT over load and VIN | 1.152 to 1.248 V | 1.1988 to 1.1996 V | 1.1975 V ff_hot 1.62 V; 1.2003 V ss_hot 1.62 V | met |
+| VOUT, mismatch | 1.152 to 1.248 V | 1.1881 to 1.2101 V | | met |
+| Bandgap noise cut at 10 kHz | ≥ 15 dB | 30.1 dB, 30.2 dB | 27.5 dB ff_hot 0.1 mA | met |
+| Bandgap noise cut, mismatch | ≥ 15 dB | 26.5 to 30.5 dB | | met |
+| PSRR at 1 kHz | ≥ 40 dB | 68.8 dB, 62.8 dB | 54.9 dB ss_cold 5 mA | met |
+| PSRR at 100 kHz | ≥ 20 dB | 34.5 dB, 35.0 dB | 31.9 dB ss_hot 0.1 mA | met |
+| Line square wave, 50 mV pp at 1 MHz | ≤ 20 mV pp | 14.5 mV, 14.8 mV | 18.9 mV ss_hot 5 mA | met |
+| Load step 0.5 to 3 mA in 1 us | ≤ 150 mV | 12.3 mV | 16.0 mV ss_hot | met |
+| Loop phase margin, outer and inner | ≥ 45° | 64.4° and 77.8° (0.1 mA), 82.3° and 55.3° (5 mA) | 55.3° tt 5 mA, inner | met |
+| Bandgap amplifier phase margin | ≥ 45° | 58.5° | 58.5° tt | met |
+| Start-up to 1 %, NCEN on | ≤ 4 ms | 2.35 ms, 2.38 ms | 3.07 ms ss_hot 5 mA | met |
+| Start-up to 1 %, NCEN off | ≤ 50 us | 33.1 us, 33.1 us | 45.7 us ss_hot 0.1 mA | met |
+| Bandgap start-up, 10 us and 1 ms ramps | ≤ 40 us | 22.6 us, 0 us | 35.4 us ss_hot 10 us ramp | met |
+| Whole regulator from power-up (function_tt, function) | 1.152 to 1.248 V | 1.1989 V, 1.1984 V | 1.1973 V ff_hot 5 mA | met |
+| Quiescent current at 0.1 mA | ≤ 120 uA (tt) | 107.3 uA | | met |
+| Output noise, 100 Hz to 100 kHz (stretch) | ≤ 60 uVrms | 53.5 uVrms, 53.5 uVrms | 56.1 uVrms ss_hot 5 mA | met |
+| PSRR at 1 MHz (stretch) | ≥ 30 dB | 15.7 dB, 17.6 dB | 14.3 dB ss_hot 0.1 mA | missed |
+| Model against transistors, noise gain at 10 kHz, NCEN on and off | ≤ 2 dB | 0.03 dB | 0.15 dB ss_hot | met |
 
 The project's own rows, from the same run:
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| Bandgap start-up, amplifier offset ±1 mV | ≤ 40 us | 14.6 us | 34.7 us ss_hot +1 mV | met |
-| VOUT peak, VIN ramp, NCEN on | ≤ 1.26 V | 1.2001 V | 1.2035 V ss_cold 0.1 mA | met |
-| VOUT peak, VIN ramp, NCEN off | ≤ 1.26 V | 1.1936 V | 1.2027 V ff_hot 0.1 mA | met |
-| VOUT peak, EN rising, NCEN on and off | ≤ 1.26 V | 1.2005 V | 1.2042 V ss_cold 0.1 mA | met |
-| Settling after EN rises, NCEN on | ≤ 4 ms | 2.37 ms | 3.02 ms ss_hot 5 mA | met |
-| Settling after EN rises, NCEN off | ≤ 50 us | 24.4 us | 37.5 us ss_hot 5 mA | met |
-| VREF peak during the VIN ramp | ≤ 0.63 V | 0.611 V | 0.619 V ff_hot 1 ms ramp | met |
-| The model's own bandgap noise cut at 10 kHz, 0.1 mA | ≥ 15 dB | 30.1 dB | 27.9 dB ff_hot | met |
-| Model against transistors, PSRR from 1 Hz to 10 MHz | ≤ 3 dB | 1.72 dB | 1.74 dB ss_hot | met |
-| Model against transistors, noise gain from 1 Hz to 1 MHz where the transistors' is above -30 dB, NCEN on and off | ≤ 3 dB | 1.70 dB | 1.77 dB ss_hot | met |
-| The same below -30 dB, as a share of the NCEN-off gain | ≤ 0.03 | 0.0025 | 0.0068 ff_hot | met |
+| Bandgap start-up, amplifier offset ±1 mV | ≤ 40 us | 22.4 us, 22.8 us (10 us ramp) | 35.6 us ss_hot +1 mV | met |
+| VOUT peak, VIN ramp, NCEN on | ≤ 1.26 V | 1.1989 V | 1.1995 V ss_hot 0.1 mA | met |
+| VOUT peak, VIN ramp, NCEN off | ≤ 1.26 V | 1.1975 V | 1.2013 V ff_hot 5 mA | met |
+| VOUT peak, EN rising, NCEN on and off | ≤ 1.26 V | 1.1995 V | 1.2042 V ff_hot 0.1 mA | met |
+| Settling after EN rises, NCEN on | ≤ 4 ms | 2.32 ms | 3.03 ms ss_cold 5 mA | met |
+| Settling after EN rises, NCEN off | ≤ 50 us | 25.3 us | 37.5 us ss_hot 0.1 mA | met |
+| VREF peak during the VIN ramp | ≤ 0.63 V | 0.601 V | 0.610 V ff_hot 1 ms ramp | met |
+| The model's own bandgap noise cut at 10 kHz, 0.1 mA | ≥ 15 dB | 30.1 dB | 27.4 dB ff_hot | met |
+| Model against transistors, PSRR from 1 Hz to 10 MHz | ≤ 3 dB | 0.59 dB | 0.89 dB ss_hot | met |
+| Model against transistors, noise gain from 1 Hz to 1 MHz where the transistors' is above -30 dB, NCEN on and off | ≤ 3 dB | 0.87 dB | 1.34 dB ss_hot | met |
+| The same below -30 dB, as a share of the NCEN-off gain | ≤ 0.03 | 0.0009 | 0.0025 ff_hot | met |
 
-The outer loop crosses 0 dB at 1.46 MHz (0.1 mA) and 1.66 MHz (5 mA) at tt, and
-its gain at 100 kHz is 23.7 dB at tt and 21.3 dB at ss_hot, 5 mA.
-`signoff run signoff/core.toml` (SIGNOFF PASS, same revision) holds the core alone
-to its own cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at
-least 20 dB: 29.8 dB at tt and 27.4 dB at ff_hot, 0.1 mA, on the extraction
-alone.
+The outer loop crosses 0 dB at 1.21 MHz (0.1 mA) and 1.27 MHz (5 mA) at tt, and
+0.98 MHz at ss_hot, and its gain at 100 kHz is 22.2 dB at tt and 19.8 dB at
+ss_hot, 5 mA. `signoff run signoff/core.toml` (SIGNOFF PASS, same run) holds the
+core alone to its own cut, GATE's response to VREF at 10 kHz with NCEN off over
+NCEN on, at least 20 dB: CORE_CUT_FIGURES, 0.1 mA, on the extraction alone.
 
 The model rows are the model bench's (source: the model, fitted to the same
-netlists). The model changed after the whole run, so model_err (0.12 dB at tt,
-0.55 dB at worst, ss_cold) and the project's four model rows above are from
-`signoff sim signoff/chotra.toml model` at the four corners on 2026-12-25.
+netlists in the same run).
 
 Settling times count from the start of the 10 us VIN ramp or the EN edge for
 VOUT and from the end of the ramp for VREF. They are printed only when the final
