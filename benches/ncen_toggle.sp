@@ -29,7 +29,9 @@ echo "vout_v = $&v(vout)"
 * constants of the RC filter, whose node takes a kick at each edge.
 let supply_dc = v(vsup)
 alter @vncen[pwl] = [ 0 $&supply_dc 10u $&supply_dc 10.01u 0 3.01m 0 3.01001m $&supply_dc ]
-tran 0.2u 6.01m 0 0.2u
+
+* 20 ns step limit, because coarser steps miss up to 15 mV of the dips at 0.1 mA
+tran 20n 6.01m 0 20n
 meas tran vout_before_fall find v(vout) at=10u
 meas tran vout_low_fall min v(vout) from=10u to=3.01m
 meas tran vout_high_fall max v(vout) from=10u to=3.01m

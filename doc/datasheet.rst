@@ -80,7 +80,9 @@ Operating conditions
    * - Condition
      - Range
    * - VIN
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V. Below 1.62 V VOUT is not held. On a slow VIN ramp with
+       NCEN off, and when VIN falls below its range and returns, VOUT can follow
+       VIN above 1.26 V, and VREF can overshoot on the return.
    * - Load current
      - 0.1 to 5 mA
    * - Load capacitance
@@ -342,7 +344,8 @@ is on unless a row says otherwise.
      - 4.42 us
      - E
      - met
-   * - startup_peak: highest VOUT during the VIN ramp (project)
+   * - startup_peak: highest VOUT during a 10 us VIN ramp from 0 V
+       (project)
      - ≤ 1.26 V
      - 1.1989, 1.1985 V
      - 1.1995 V
@@ -350,7 +353,8 @@ is on unless a row says otherwise.
      - 60.5 mV
      - E
      - met
-   * - startup_off_peak: the same, NCEN off (project)
+   * - startup_off_peak: highest VOUT during a 10 us VIN ramp from 0 V,
+       NCEN off (project)
      - ≤ 1.26 V
      - 1.1975, 1.1967 V
      - 1.2013 V
@@ -941,14 +945,15 @@ NCEN toggle
 NCEN is a static pin, to be set before EN rises. A change while the regulator
 runs switches DU2's tail in nanoseconds, and the switching couples into DU2's
 inputs and VREF. The bench benches/ncen_toggle.sp (``make ncen-toggle``, at the
-four corners and both loads on 2026-12-24, source E) measured these excursions,
-relative to VOUT just before each edge:
+four corners and both loads on 2026-12-25 on the netlists of revision 896678f,
+source E) measured these excursions, relative to VOUT just before each edge:
 
-- NCEN falling: VOUT dips 61 to 84 mV and is back within 1 % in about 1 us. It
-  then sits 4 to 6 mV lower, because DU2's offset no longer acts.
-- NCEN rising: VOUT dips 21 to 107 mV and then overshoots by 114 to 154 mV
-  (ff_hot, 5 mA at worst). The rising edge leaves VRC 8 to 10 mV high, which only
-  the filter's 16 Mohm can discharge, so VOUT takes 413 to 450 us to return
+- NCEN falling: VOUT dips 81 to 118 mV (ff_hot, 0.1 mA at worst) and is back
+  within 1 % in 1.2 us at most. It then sits 3 to 5 mV lower, because DU2's
+  offset no longer acts.
+- NCEN rising: VOUT dips 33 to 108 mV and then overshoots by 166 to 235 mV
+  (ff_hot, 0.1 mA at worst). The rising edge leaves VRC 8 to 11 mV high, which
+  only the filter's 16 Mohm can discharge, so VOUT takes 377 to 406 us to return
   within 1 %.
 
 doc/ncen_toggle.rst has every corner and load.

@@ -189,10 +189,9 @@ Cases L1 to L5 are its faults.
      - low
      - None in the circuit, because NCEN is static. The datasheet states it with
        the measured glitch.
-     - benches/ncen_toggle.sp (make ncen-toggle, doc/ncen_toggle.rst): at the
-       four corners VOUT dips 61 to 84 mV when NCEN falls and overshoots by up
-       to 154 mV when it rises, back within 1 % after 450 us at worst. The
-       datasheet gives NCEN as static with these figures.
+     - benches/ncen_toggle.sp (make ncen-toggle, doc/ncen_toggle.rst) at the
+       four corners and both loads. The datasheet gives NCEN as static with the
+       measured glitch.
    * - L4
      - Below the specified 0.1 mA the loop is slow: a step from no load to 0.1 mA
        dips VOUT by about 50 mV.
@@ -267,7 +266,7 @@ P5 are the traps found there.
 
 The landed regulator, with its core drawn and its model, was read again as a
 whole: the netlists, the layout picture, the datasheet's curves, the noise budget
-by block and a whole CI run. Cases T1 to T6 are its faults. The figures in the
+by block and a whole CI run. Cases T1 to T7 are its faults. The figures in the
 last column are from the whole run that the README names unless a case says
 otherwise.
 
@@ -338,3 +337,10 @@ otherwise.
        empty HOME on an otherwise idle machine.
      - The CI record in the README; pending item ci_time while the budget is
        missed.
+   * - T7
+     - NCEN-toggle figures predated the present circuit, and the VOUT peak rows
+       omitted their 10 us ramp.
+     - low
+     - Record rerun at a 20 ns step. The rows name the ramp, and the datasheet
+       says VOUT is not held below 1.62 V.
+     - make ncen-toggle

@@ -560,3 +560,15 @@ VOUT node touches only Cc and a 200 pF load, so the matrix is singular at DC
 pseudo-transient operating point then crawled along. A 100 Mohm resistor from
 that node to ground gives it a DC path, and the faulted run takes 5 s and still
 holds VREF at zero. The bench's own figures moved by 0.02 us at most.
+
+Time step of the NCEN toggle record
+-----------------------------------
+
+The NCEN toggle record was first rerun on the present circuit with the deck's
+0.2 us step limit, which had been checked at 5 mA only. At 0.1 mA that limit
+hid part of the fast swing. At tt the falling edge's dip was 92.3 mV at 0.2 us
+and 107.1, 107.2 and 107.1 mV at 50, 20 and 10 ns. At ff_hot the rising edge's
+dip went from 33.1 mV to 41.7, 45.2 and 45.4 mV, and the overshoot moved by
+4.5 mV at most. At 5 mA a 50 ns limit moved no figure by more than 0.3 mV. The
+deck now limits the step to 20 ns, and 10 ns moves no figure by more than 1.4 mV
+(tt and ff_hot, 0.1 mA, signoff sim with the step edited by hand).

@@ -12,43 +12,44 @@ dip and rise relative to its value just before the edge, and measure.settle
 gives the time from the edge until VOUT stays within 1 % of that value. The
 falling edge is judged on the samples before the rising edge only.
 
-The runs were made on 2026-12-24 with
-`signoff sim benches/records.toml ncen_toggle --corner CORNER --at iload=1e-4,5e-3`
-at the four locked corners (core extracted, bandgap and output on the schematic).
+The runs were made on 2026-12-25 with
+`signoff sim benches/records.toml ncen_toggle --corner CORNER --at iload=1e-4,5e-3`,
+the command of ``make ncen-toggle``, at the four locked corners on the netlists
+of revision 896678f (core extracted, bandgap and output on the schematic).
 
 =======  ======  ========  ===========  ========  ==============  ===========
 Corner   Load    Fall dip  Fall settle  Rise dip  Rise overshoot  Rise settle
 =======  ======  ========  ===========  ========  ==============  ===========
-tt       0.1 mA  77.5      0.52 us      24.9      133.6           423 us
-tt       5 mA    66.0      0.63 us      95.6      138.4           425 us
-ss_cold  0.1 mA  69.4      0.60 us      23.6      121.6           418 us
-ss_cold  5 mA    61.2      0.69 us      85.6      113.6           419 us
-ss_hot   0.1 mA  75.6      0.60 us      21.0      125.1           413 us
-ss_hot   5 mA    63.9      0.79 us      71.5      114.1           416 us
-ff_hot   0.1 mA  84.1      1.06 us      23.5      146.3           448 us
-ff_hot   5 mA    78.2      0.59 us      106.7     153.5           450 us
+tt       0.1 mA  107.2     0.71 us      33.1      205.7           400 us
+tt       5 mA    92.6      0.89 us      108.0     196.5           402 us
+ss_cold  0.1 mA  94.4      0.85 us      37.6      184.1           403 us
+ss_cold  5 mA    81.4      0.95 us      104.1     166.2           404 us
+ss_hot   0.1 mA  102.7     1.09 us      33.6      199.3           377 us
+ss_hot   5 mA    87.2      1.16 us      89.9      171.1           380 us
+ff_hot   0.1 mA  118.4     1.09 us      45.2      234.5           403 us
+ff_hot   5 mA    107.4     1.04 us      107.2     220.7           406 us
 =======  ======  ========  ===========  ========  ==============  ===========
 
 Dips and overshoots are in mV, relative to VOUT just before the edge. After the
-falling edge VOUT never rose more than 0.5 mV above its earlier value, and it
-settled 4 to 6 mV lower with NCEN low (1.1959 V against 1.2001 V at tt, 0.1 mA).
+falling edge VOUT never rose more than 0.02 mV above its earlier value, and it
+settled 3 to 5 mV lower with NCEN low (1.1953 V against 1.1995 V at tt, 0.1 mA).
 One more run at tt and 1 mA (`--at iload=1e-3`), the load of the design review,
-gave a 69.8 mV dip at the falling edge, −76.9 mV and +138.1 mV at the rising
-edge, and VOUT within 1 % after 424 us. The same run with the core on its
-schematic (`--schematic`) gave 72.8 mV, −84.4 mV and +89.1 mV and 208 us, close
-to the design review's figures, which were taken on the schematic. The drawn
-core's wiring raises the rising edge's kick to VRC from 5.9 to 9.3 mV.
+gave a 95.2 mV dip at the falling edge, −97.0 mV and +200.2 mV at the rising
+edge, and VOUT within 1 % after 401 us. The same run with the core on its
+schematic (`--schematic`) gave 96.7 mV, −110.5 mV and +171.1 mV and 190 us. The
+drawn core's wiring raises the rising edge's kick to VRC from 6.2 to 9.7 mV,
+which sets the longer settling.
 
-The deck limits the time step to 0.2 us. The same netlist at tt and 5 mA with a
-50 ns limit, run once by hand, moved the falling edge's dip by 0.8 mV and every
-other figure by less than 0.1 mV or 0.1 us.
+The deck limits the time step to 20 ns. The same netlist with a 10 ns limit, at
+tt and ff_hot and 0.1 mA, moved no figure by more than 1.4 mV or 0.2 us.
 
 Both edges switch DU2's tail within nanoseconds, and the switching couples into
-DU2's inputs. VREF drops to about 0.55 V when NCEN falls and jumps to 0.78 to
+DU2's inputs. VREF drops to about 0.54 V when NCEN falls and jumps to 0.80 to
 0.83 V when NCEN rises, each for a fraction of a microsecond, and VOUT's fast
 swing follows it. VREF recovers at once, but VRC, which only the filter's 16
-Mohm can discharge, is left 8 to 10 mV high by the rising edge. VOUT therefore
-comes out of the swing 19 to 25 mV high and returns with the filter's 0.5 ms
-time constant, so the settling after the rising edge is set by the RC filter and
-not by the loop. The falling edge leaves VRC 3 to 5 mV low, which does not reach
-VOUT while DU2 is off. NCEN should be treated as a static pin.
+Mohm can discharge, is left 8 to 11 mV high by the rising edge. VOUT therefore
+comes out of the swing 19 to 25 mV high (both read from the recorded
+waveforms 5 us after the edge) and returns with the filter's 0.5 ms time constant, so the
+settling after the rising edge is set by the RC filter and not by the loop. The
+falling edge leaves VRC 3 to 5 mV low, which does not reach VOUT while DU2 is
+off. NCEN should be treated as a static pin.

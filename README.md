@@ -104,8 +104,8 @@ The project's own rows, from the same run:
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
 | Bandgap start-up, amplifier offset ±1 mV | ≤ 40 us | 22.4 us, 22.8 us (10 us ramp) | 35.6 us ss_hot +1 mV | met |
-| VOUT peak, VIN ramp, NCEN on | ≤ 1.26 V | 1.1989 V | 1.1995 V ss_hot 0.1 mA | met |
-| VOUT peak, VIN ramp, NCEN off | ≤ 1.26 V | 1.1975 V | 1.2013 V ff_hot 5 mA | met |
+| VOUT peak, 10 us VIN ramp from 0 V, NCEN on | ≤ 1.26 V | 1.1989 V | 1.1995 V ss_hot 0.1 mA | met |
+| VOUT peak, 10 us VIN ramp from 0 V, NCEN off | ≤ 1.26 V | 1.1975 V | 1.2013 V ff_hot 5 mA | met |
 | VOUT peak, EN rising, NCEN on and off | ≤ 1.26 V | 1.1995 V | 1.2042 V ff_hot 0.1 mA | met |
 | Settling after EN rises, NCEN on | ≤ 4 ms | 2.32 ms | 3.03 ms ss_cold 5 mA | met |
 | Settling after EN rises, NCEN off | ≤ 50 us | 25.3 us | 37.5 us ss_hot 0.1 mA | met |
