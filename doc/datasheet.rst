@@ -437,9 +437,10 @@ The outer loop crosses 0 dB at 1.21 MHz (0.1 mA) and 1.27 MHz (5 mA) at tt and
 at 0.98 MHz at ss_hot, where its gain at 100 kHz is 19.8 dB (5 mA).
 
 The drawn core also has a row of its own, run on its extraction alone by
-``signoff run signoff/core.toml`` in the same CI run (SIGNOFF PASS, with
-DRC and LVS clean on all four drawn cells): GATE's response to VREF at 10 kHz
-with NCEN off over NCEN on is CORE_CUT_FIGURES, against at least 20 dB. Over
+``signoff run signoff/core.toml`` on 2026-12-25 at revision 896678f, whose core
+is that of 81c2eee (SIGNOFF PASS, with DRC and LVS clean on all four drawn
+cells): GATE's response to VREF at 10 kHz with NCEN off over NCEN on is 29.7 dB
+at tt and 27.2 dB at ff_hot (0.1 mA), against at least 20 dB. Over
 300 mismatch samples at tt, with the earlier 1:8 bandgap and core, the cut had a
 mean of 29.59 dB, a sigma of 1.10 dB and a worst sample of 24.22 dB at 0.1 mA
 (``make mismatch``, recorded in doc/mismatch.rst); it was not run again on the

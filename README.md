@@ -117,9 +117,11 @@ The project's own rows, from the same run:
 
 The outer loop crosses 0 dB at 1.21 MHz (0.1 mA) and 1.27 MHz (5 mA) at tt, and
 0.98 MHz at ss_hot, and its gain at 100 kHz is 22.2 dB at tt and 19.8 dB at
-ss_hot, 5 mA. `signoff run signoff/core.toml` (SIGNOFF PASS, same run) holds the
-core alone to its own cut, GATE's response to VREF at 10 kHz with NCEN off over
-NCEN on, at least 20 dB: CORE_CUT_FIGURES, 0.1 mA, on the extraction alone.
+ss_hot, 5 mA. `signoff run signoff/core.toml` holds the core alone to its own
+cut, GATE's response to VREF at 10 kHz with NCEN off over NCEN on, at least
+20 dB: 29.7 dB at tt and 27.2 dB at ff_hot, 0.1 mA, on the extraction alone
+(SIGNOFF PASS, run on 2026-12-25 at revision 896678f, whose core is that of
+81c2eee).
 
 The model rows are the model bench's (source: the model, fitted to the same
 netlists in the same run).
