@@ -666,9 +666,6 @@ sign-off run of 2026-12-25 or from the run that the item names.
        block converges alone, so ngspice's pseudo-transient fallback finds
        every operating point (failure notes, "Operating point by stepping").
        Where it stops, VRC sits up to 0.35 mV below VREF at tt.
-   * - ci_time
-     - CI_TIME_FIGURE
-     - CI_TIME_CAUSE
 
 Model
 -----

@@ -226,9 +226,9 @@ the tt and ff_hot figures moved by less than 0.1 mV and 0.01 us.
 Sign-off run over its time
 --------------------------
 
-One whole CI run takes 49 to 52 minutes of wall time and 318 to 339 CPU-minutes
+One whole CI run took 49 to 52 minutes of wall time and 318 to 339 CPU-minutes
 on 8 cores (two runs), against the 30 minutes that the specification aims at.
-Most of it is the DC fallback: a mismatch sample or corner whose operating point
+Most of it was the DC fallback: a mismatch sample or corner whose operating point
 defeats source stepping spends about 20 s per operating point in the 10 ms pseudo-transient at
 2 us steps, and dcreg and noise take three or four operating points each, so those
 runs take 140 to 210 s under full load against 30 to 50 s for the others. The
