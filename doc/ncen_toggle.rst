@@ -48,8 +48,8 @@ DU2's inputs. VREF drops to about 0.54 V when NCEN falls and jumps to 0.80 to
 0.83 V when NCEN rises, each for a fraction of a microsecond, and VOUT's fast
 swing follows it. VREF recovers at once, but VRC, which only the filter's 16
 Mohm can discharge, is left 8 to 11 mV high by the rising edge. VOUT therefore
-comes out of the swing 19 to 25 mV high (both read from the recorded
-waveforms 5 us after the edge) and returns with the filter's 0.5 ms time constant, so the
+comes out of the swing 19 to 25 mV high (both read from the recorded waveforms 5
+us after the edge) and returns with the filter's 0.5 ms time constant, so the
 settling after the rising edge is set by the RC filter and not by the loop. The
 falling edge leaves VRC 3 to 5 mV low, which does not reach VOUT while DU2 is
 off. NCEN should be treated as a static pin.
